@@ -1,0 +1,68 @@
+#===============================================================================
+# Makefile  Build, simulation and test targets for Khavo
+#===============================================================================
+
+IVERILOG       = iverilog
+IVERILOG_FLAGS = -g2012
+TCLSH          = tclsh
+SIGNOFF        = signoff
+BUILD          = build
+CONFIGS        = $(wildcard signoff/*.toml)
+RUN_CONFIGS    = $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL_TOP        = khavo_decoder_cosim
+RTL_SOURCES    = benches/khavo_decoder_cosim.sv rtl/khavo_decoder.sv
+RTL_IMAGE      = $(BUILD)/rtl/$(RTL_TOP).vvp
+
+STIMULI        = ramp sfdr_lf sfdr_nyq settle linearity
+STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stimulus/%.spice)
+TYPICAL        = ramp sfdr_lf sfdr_nyq
+
+.PHONY: all build rtl stimulus test test-scripts signoff $(TYPICAL)
+
+#-------------------------------------------------------------------------------
+# Typical whole-DAC simulations
+#-------------------------------------------------------------------------------
+
+all: $(TYPICAL)
+
+$(TYPICAL): build
+	$(SIGNOFF) sim signoff/khavo.toml $@ --corner tt
+
+#-------------------------------------------------------------------------------
+# Built inputs
+#-------------------------------------------------------------------------------
+
+build: rtl stimulus
+
+# Decoder image for d_cosim
+rtl: $(RTL_IMAGE)
+
+$(RTL_IMAGE): $(RTL_SOURCES)
+	mkdir -p $(dir $@)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s $(RTL_TOP) -o $@ $(RTL_SOURCES)
+
+# Code sequences for the whole-DAC benches
+stimulus: $(STIMULUS_FILES)
+
+$(BUILD)/stimulus/%.spice: scripts/stimulus.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/stimulus.tcl $* > $@.tmp
+	mv $@.tmp $@
+
+#-------------------------------------------------------------------------------
+# Tests
+#-------------------------------------------------------------------------------
+
+test: test-scripts signoff
+
+test-scripts:
+	$(TCLSH) tests/sfdr_test.tcl
+
+# Every configuration runs whole; the last line of each is its verdict.
+signoff: build
+	@status=0; \
+	for config in $(RUN_CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status

@@ -1,0 +1,38 @@
+sfdr_nyq: whole Khavo DAC, full-scale tone at 61/128 fs
+*==============================================================================
+* sfdr_nyq.sp  Whole-DAC tone at 61/128 fs for the SFDR script
+*==============================================================================
+
+.include ip/khavo_bias.spice
+.include ip/khavo_unit.spice
+.include ip/khavo_array.spice
+.include ip/khavo_latch.spice
+.include ip/khavo_term.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ip/khavo_core.spice
+.include benches/khavo_board.spice
+.include benches/khavo_logic.spice
+.include benches/khavo_data.spice
+.include build/stimulus/sfdr_nyq.spice
+
+.options reltol=1e-4
+.save v(ioutp) v(ioutn) v(vdd) i(vdd)
+
+.control
+set num_threads=1
+tran 5p 340n 0 5p uic
+let output = v(ioutp) - v(ioutn)
+
+* The record's 128 periods start at edge 41, where tone index 0 reaches the
+* output; scripts/sfdr.tcl reads it from 83 ns.
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr_nyq.txt output
+
+* Supply power over the record, reference and far-end load included
+let supply_power = -v(vdd) * i(vdd)
+meas tran power avg supply_power from=83n to=339n
+let power_mw = 1e3 * power
+echo "power_mw = $&power_mw"
+.endc
+.end

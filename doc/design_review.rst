@@ -1,0 +1,184 @@
+==========================
+Khavo Design Review Table
+==========================
+
+1 Scope
+=======
+
+The plan was reviewed twice before circuit work, by readers who saw only the
+specification and the plan. Each finding below states the failing case, its
+severity, the fix taken (or why none was needed) and the bench, test or later
+part that covers it. A later part that does not exist yet is listed in
+``signoff/pending``.
+
+2 First review
+==============
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Register on the falling edge and a single latch gave the logic half a
+       period, which cannot close at the slow corner (about 1.6 ns against
+       1.0 ns), so late bits would pass open latches.
+     - Serious
+     - The register loads the ten decoded bits on the rising edge from the
+       clock tree's tap CKL, and each segment has a master latch (open while
+       CLK is low) and a slave latch (open while CLK is high), so the logic
+       has a full period.
+     - ``crossing`` prints each segment's delay after the CLK edge and
+       ``earliest_ps`` (row ``no_early_step``); ``ramp`` row ``latency``.
+       The slack rows wait for the decoder flow.
+   * - R2
+     - d_cosim's default 1 ns output delay, unset bridge edges and a reset
+       held from time zero gave races and 'Timestep too small'.
+     - Serious
+     - ``benches/khavo_logic.spice`` sets the d_cosim delay (0.4 ns), 50 ps
+       output bridge edges, 1 ps input bridge delays and thresholds at VDD/2.
+       Every transient caps its step at 5 ps, and the reset is a pulse
+       after time zero. A reset held from time zero did reach the module in
+       this ngspice build, but the pulse is kept.
+     - ``ramp`` (rows ``function_tt``, ``function`` and ``reset_code``).
+   * - R3
+     - A DFT of 32 point samples per period read a 39.9 dBc design as
+       37.6 dBc and a 36.6 dBc design as 40.7 dBc, depending on edge phase.
+     - Serious
+     - ``scripts/sfdr.tcl`` integrates the piecewise-linear waveform exactly
+       over each 1/32 of a period before the DFT.
+     - ``tests/sfdr_test.tcl``: ideal held tones (47.1 and 43.2 dBc), an
+       edge-phase sweep of glitches carrying a -40 dBc spur, doubled
+       amplitude and glitch area, an inverted output, spurs in both orders,
+       and bad input.
+   * - R4
+     - A model with weights, output resistance and segment delays reads
+       about 43.2 dBc at 61/128 fs whatever its parameters, so it cannot
+       agree within 3 dB with a 38.5 to 40 dBc transistor result, and a
+       turn-on against turn-off difference of 30 ps alone gives 40.1 dBc.
+     - Serious
+     - The turn-on against turn-off difference is held below 20 ps at every
+       corner, and the model is to take per-segment turn-on and turn-off
+       delays, glitch charge and the output pole.
+     - ``crossing`` row ``turn_on_off``. The model, its goal and the weight
+       slip fault wait for the model.
+   * - R5
+     - Gate-only dummy switches load the binary drivers differently, about
+       8 to 13 ps of extra delay.
+     - Serious
+     - Every driver steers eight working switch pairs. The binary segments
+       get 4, 6 and 7 fill-in cells whose outputs go to VDD.
+     - ``crossing`` rows ``crossing_spread`` and ``turn_on_off``, and the
+       per-segment delays it prints.
+   * - R6
+     - No configuration could run DRC and LVS on the drawn array.
+     - Serious
+     - ``signoff/khavo_array.toml`` of kind analog comes with the drawn
+       array and its locked limits.
+     - Drawn array, pending.
+   * - R7
+     - Capacitance-only extraction shows no skew between the leaves of one
+       net.
+     - Serious
+     - None in sign-off. The array is to be extracted once with resistance
+       outside CI and its crossing figures compared.
+     - Drawn array, pending.
+   * - Minor
+     - The ramp's code error had no LSB definition.
+     - Minor
+     - The ramp uses the endpoint line of each direction.
+     - ``ramp``.
+   * - Minor
+     - Off-switch margin and headroom at ss, 105 C, 1.7 V.
+     - Minor
+     - Checked once outside CI with plain ngspice (see the bias and unit
+       cell notes in ``doc/``).
+     - Outside CI, recorded in ``doc/``.
+   * - Minor
+     - The crossing budget used the whole 10 ps.
+     - Minor
+     - Budget of 2 + 2 + 2 ps.
+     - ``crossing``.
+   * - Minor
+     - Settling had no window end.
+     - Minor
+     - See the second review, item 2.
+     - ``settle``.
+   * - Minor
+     - Default reltol of 1e-3 allows about 1.6 mV of error.
+     - Minor
+     - Every bench runs with reltol 1e-4 and a 5 ps step. The check at
+       1e-5 is not run yet.
+     - Pending.
+   * - Minor
+     - Power was taken on the quietest tone.
+     - Minor
+     - Power is taken on the 61/128 fs tone.
+     - ``sfdr_nyq`` row ``power``.
+   * - Minor
+     - The termination needs a VSS port and parallel strips.
+     - Minor
+     - ``khavo_term`` has a VSS port for the resistor bodies and eight
+       res_high_po strips per side.
+     - ``ramp`` row ``full_scale``.
+   * - Minor
+     - A circuit fault aimed at rout or crossing cannot move the model's
+       figure.
+     - Minor
+     - The model fault is to be a weight slip.
+     - Faults, pending.
+
+3 Second review
+===============
+
+The second review added four cases, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - D had no setup and hold window at the CLK pin while the register is
+       clocked late from the tree, so a code could be captured half old
+       and half new.
+     - Serious
+     - D must be stable from 0.3 ns before to 0.5 ns after the CLK rising
+       edge (README, interface section). The ramp launches its rising codes
+       at the setup limit and its falling codes at the hold limit. The
+       decoder's SDC is to carry the same window with the tree's insertion
+       delay at every corner.
+     - ``ramp`` rows ``function_tt`` and ``function``. SDC and datasheet
+       pending.
+   * - S2
+     - Settling against a value taken in the same period hides a slow bias
+       tail.
+     - Serious
+     - The new code is held for 100 ns and the final value is the mean of
+       the last 0.2 ns before the last edge of the hold. The settling time
+       is the last time in the whole hold outside 0.5 LSB, and the first
+       period's own error is printed.
+     - ``settle`` rows ``settling`` and ``settle_first_period``.
+   * - S3
+     - No row checked the output amplitude, so half the full scale passed.
+     - Serious
+     - The ramp prints the full-scale swing per side.
+     - ``ramp`` row ``full_scale`` (140 to 180 mV).
+   * - S4
+     - Latency and polarity were undefined, so a model could be one sample
+       early or inverted.
+     - Serious
+     - A code captured at rising edge n reaches the output after edge
+       n + 1, and v(IOUTP) - v(IOUTN) rises with code. The model is to run
+       the same short sequence.
+     - ``ramp`` rows ``latency`` and ``polarity``. Model check pending.
