@@ -1,0 +1,24 @@
+# Linearity from operating points
+
+## 1 Failure
+
+A DC sweep was tried first, with the clock and the segment bits made from one
+swept source so that each code passed the master and then the slave latch
+while the sweep carried every latch's state to the next point. Newton failed
+at the clock steps and fell back to gmin stepping, which lands in a
+metastable state (master nodes both at 0.83 V), so the sweep returned full
+scale for every code with the clock high. Finer steps and a higher iteration
+limit did not cure it. A clocked transient of all 64 codes worked, but it
+took 227 s per sample at tt, which is 3.8 CPU hours for the 60 samples of
+the INL and DNL rows, and its first codes still carried the start-up of the
+latches.
+
+## 2 Fix
+
+The clock is held high, so each slave passes its master's state, and each
+code is one operating point after `alterparam code` and `reset`. The master
+and slave nodes of all ten latches are given as `.nodeset` from the code's
+bits, which is the starting guess that a holding latch needs, and the data
+inputs agree with it. A run keeps its mismatch draw across `reset`. The
+nominal run at tt read an INL of 2e-6 LSB and took 105 s for 64 codes
+(`signoff sim signoff/khavo.toml linearity --corner tt --samples 0`).
