@@ -21,9 +21,10 @@ and every unit-cell device keeps at least 0.14 V of margin, so this is left
 as it is.
 
 The off switch is held far below threshold. The driver's low level is a
-diode threshold near 0.7 V, and the on switch's tail sits near 0.78 V at
-ss_cold, so the off switch's Vgs - Vth measured -0.77 V at ss_cold and
--0.72 V at ss, 105 C, 1.7 V (latch bench of the driver's design, with eight
-stand-in cells as load, schematic, before the bleeders were added). The unit
+diode threshold, 0.82 V at ss_cold and 0.77 V at ss, 105 C, 1.7 V, and the
+on switch's tail sits higher, so the off switch's Vgs - Vth measured
+-0.74 V at ss_cold and -0.69 V at ss, 105 C, 1.7 V. These come from the
+driver's design bench (the latch with its bleeders, driving eight stand-in
+unit cells, schematic, run with `signoff sim` and an extra corner). The unit
 cell tolerates a low level up to 1.39 V at ss_cold and 1.29 V at ss, 105 C,
 1.7 V.
