@@ -97,8 +97,8 @@ The findings of the first review are listed in the table below.
    * - Minor
      - Off-switch margin and headroom at ss, 105 C, 1.7 V.
      - Minor
-     - Checked once outside CI with plain ngspice (see the bias and unit
-       cell notes in ``doc/``).
+     - Checked once outside CI with the headroom and driver benches at an
+       extra corner (``doc/notes/headroom.md``).
      - Outside CI, recorded in ``doc/``.
    * - Minor
      - The crossing budget used the whole 10 ps.

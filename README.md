@@ -62,14 +62,11 @@ meets this window.
 
 ## 3 Results
 
-The figures below are from schematic simulations (junction areas and
-estimated wire loads, no layout). Each names its run: `signoff run
-signoff/khavo.toml` is the whole sign-off, and `signoff sim signoff/khavo.toml
-BENCH --corner tt` is one bench at the typical corner.
-
-All figures in the table come from one run of `signoff run
-signoff/khavo.toml` on the schematic, the same run that `make test` makes.
-INL and DNL are the worst of 20 mismatch samples at each corner.
+All figures in the table below come from one run of `signoff run
+signoff/khavo.toml`, the run that `make test` makes, on the schematic with
+junction areas and estimated wire loads. Each row names its bench, and a
+corner where the row is not set reads "not run". INL and DNL are the worst
+of 20 mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

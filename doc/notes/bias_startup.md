@@ -34,4 +34,7 @@ bias and all 80 unit cells, schematic, reltol 1e-4, run with `signoff sim`).
 
 The spread of unit current comes from the PMOS mirror's Vds difference and
 the copy's Vds. It moves full scale, which the ramp's full-scale row bounds
-(140 to 180 mV per side). Whole-DAC benches take no figure before 41 ns.
+(140 to 180 mV per side). Whole-DAC benches take their figures after 41 ns,
+except the ramp's code during reset at 29 ns. That code is mid-scale, where
+the output is one cell's current, so a bias still settling moves it by a
+small fraction of an LSB.
