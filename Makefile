@@ -14,7 +14,7 @@ RTL_TOP        = khavo_decoder_cosim
 RTL_SOURCES    = benches/khavo_decoder_cosim.sv rtl/khavo_decoder.sv
 RTL_IMAGE      = $(BUILD)/rtl/$(RTL_TOP).vvp
 
-STIMULI        = ramp sfdr_lf sfdr_nyq settle linearity
+STIMULI        = ramp sfdr_lf sfdr_nyq settle
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stimulus/%.spice)
 TYPICAL        = ramp sfdr_lf sfdr_nyq
 

@@ -4,9 +4,10 @@
 
 The first bias made VBN on the IREF node itself, a diode-connected replica of
 the unit source fed by the 100 uA reference, with 14.5 pF of decoupling beside
-the 11.7 pF of array gates. After the supply ramp VBN settled with a time
-constant of 33 to 45 ns (26 pF against 0.6 to 0.8 mS), so the cell currents
-needed about 0.5 us to reach their final value. Every whole-DAC bench starts
+the 11.7 pF of array gates. Its time constant, estimated from the schematic's
+operating points at the three corners (26 pF against 0.6 to 0.8 mS), was 33
+to 45 ns, and on the start-up bench (schematic, tt) the cells had not started
+by 100 ns, because the 100 uA reference alone charged VBN. Every whole-DAC bench starts
 from a supply ramp, so each would have spent most of its CPU time waiting, and
 the slow node would also have turned any kick into a slow settling tail.
 

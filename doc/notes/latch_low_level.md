@@ -6,7 +6,8 @@ The driver's low level is the threshold of a diode-connected nfet_01v8 above
 each pull-down. With no current left in the diode, a low output kept creeping
 down while its code was held, so the next switching edge came earlier. The
 crossing bench toggles each segment away and back two periods later, and its
-first run (schematic, tt) read every first toggle near 519.8 ps and every
+first run (`signoff sim signoff/khavo.toml crossing --corner tt`, schematic)
+read every first toggle near 519.8 ps and every
 second near 525 ps after the CLK edge. The per-segment spread and the
 turn-on against turn-off figure (5.6 and 5.7 ps) were this history effect,
 not a difference between segments, and such a data-dependent delay folds

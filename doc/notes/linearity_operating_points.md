@@ -4,12 +4,13 @@
 
 A DC sweep was tried first, with the clock and the segment bits made from one
 swept source so that each code passed the master and then the slave latch
-while the sweep carried every latch's state to the next point. Newton failed
-at the clock steps and fell back to gmin stepping, which lands in a
-metastable state (master nodes both at 0.83 V), so the sweep returned full
+while the sweep carried every latch's state to the next point. On a copy of
+that run at tt (schematic) Newton failed at the clock steps and fell back to
+gmin stepping, which lands in a metastable state (master nodes both at 0.83 V), so the sweep returned full
 scale for every code with the clock high. Finer steps and a higher iteration
 limit did not cure it. A clocked transient of all 64 codes worked, but it
-took 227 s per sample at tt, which is 3.8 CPU hours for the 60 samples of
+took 227 s per sample (`signoff sim signoff/khavo.toml linearity --corner tt
+--samples 0`, schematic), which is 3.8 CPU hours for the 60 samples of
 the INL and DNL rows, and its first codes still carried the start-up of the
 latches.
 
