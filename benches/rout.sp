@@ -5,6 +5,7 @@
 
 .include ip/khavo_bias.spice
 .include ip/khavo_unit.spice
+.include benches/khavo_unit_loads.spice
 
 *------------------------------------------------------------------------------
 * Supply and reference

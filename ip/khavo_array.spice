@@ -129,37 +129,4 @@ XF05   VBN VCN SWP10 SWN10 VDD   VDD   VSS khavo_unit
 XF06   VBN VCN SWP10 SWN10 VDD   VDD   VSS khavo_unit
 XF07   VBN VCN SWP10 SWN10 VDD   VDD   VSS khavo_unit
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-* Data H-trees, about 160 um of met2 and met3 to eight switch gates per net
-CWP1  SWP1  VSS 25f
-CWN1  SWN1  VSS 25f
-CWP2  SWP2  VSS 25f
-CWN2  SWN2  VSS 25f
-CWP3  SWP3  VSS 25f
-CWN3  SWN3  VSS 25f
-CWP4  SWP4  VSS 25f
-CWN4  SWN4  VSS 25f
-CWP5  SWP5  VSS 25f
-CWN5  SWN5  VSS 25f
-CWP6  SWP6  VSS 25f
-CWN6  SWN6  VSS 25f
-CWP7  SWP7  VSS 25f
-CWN7  SWN7  VSS 25f
-CWP8  SWP8  VSS 25f
-CWN8  SWN8  VSS 25f
-CWP9  SWP9  VSS 25f
-CWN9  SWN9  VSS 25f
-CWP10 SWP10 VSS 25f
-CWN10 SWN10 VSS 25f
-
-* Summation trees, quad joins on met1 and met2 and the H-tree on met3 and met4
-CWOP  IOUTP VSS 60f
-CWON  IOUTN VSS 60f
-
-* Bias rails across the array, met2 straps
-CWBN  VBN   VSS 40f
-CWCN  VCN   VSS 40f
-
 .ends khavo_array

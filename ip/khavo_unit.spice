@@ -22,11 +22,4 @@ XSWITCHP OUTP SWP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3  l=0.15 nf=1 ad=0.87 
 * same as XSWITCHP, so the driver sees equal gate charge
 XSWITCHN OUTN SWN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-
-CFOOT    FOOT VSS 1f
-CTAIL    TAIL VSS 2f
-
 .ends khavo_unit
