@@ -70,6 +70,30 @@ RB0 BS0 B0 50
 * latch has no unique operating point, so the master and slave nodes are set
 * to the code's bits as the starting guess. The data inputs agree with them.
 VCLK CLK 0 {vdd}
+
+* Each master node is held at its rail by a source. At ff, -40 C and 1.9 V
+* gmin stepping dropped the starting guess and left every master at mid-rail.
+VHOLDM1   xdut.xl1.m   0 {vdd * t1}
+VHOLDMB1  xdut.xl1.mb  0 {vdd * (1 - t1)}
+VHOLDM2   xdut.xl2.m   0 {vdd * t2}
+VHOLDMB2  xdut.xl2.mb  0 {vdd * (1 - t2)}
+VHOLDM3   xdut.xl3.m   0 {vdd * t3}
+VHOLDMB3  xdut.xl3.mb  0 {vdd * (1 - t3)}
+VHOLDM4   xdut.xl4.m   0 {vdd * t4}
+VHOLDMB4  xdut.xl4.mb  0 {vdd * (1 - t4)}
+VHOLDM5   xdut.xl5.m   0 {vdd * t5}
+VHOLDMB5  xdut.xl5.mb  0 {vdd * (1 - t5)}
+VHOLDM6   xdut.xl6.m   0 {vdd * t6}
+VHOLDMB6  xdut.xl6.mb  0 {vdd * (1 - t6)}
+VHOLDM7   xdut.xl7.m   0 {vdd * t7}
+VHOLDMB7  xdut.xl7.mb  0 {vdd * (1 - t7)}
+VHOLDM8   xdut.xl8.m   0 {vdd * b2}
+VHOLDMB8  xdut.xl8.mb  0 {vdd * (1 - b2)}
+VHOLDM9   xdut.xl9.m   0 {vdd * b1}
+VHOLDMB9  xdut.xl9.mb  0 {vdd * (1 - b1)}
+VHOLDM10  xdut.xl10.m  0 {vdd * b0}
+VHOLDMB10 xdut.xl10.mb 0 {vdd * (1 - b0)}
+
 .nodeset v(xdut.xl1.m)={vdd * t1} v(xdut.xl1.mb)={vdd * (1 - t1)} v(xdut.xl1.s)={vdd * t1} v(xdut.xl1.sb)={vdd * (1 - t1)}
 .nodeset v(xdut.xl2.m)={vdd * t2} v(xdut.xl2.mb)={vdd * (1 - t2)} v(xdut.xl2.s)={vdd * t2} v(xdut.xl2.sb)={vdd * (1 - t2)}
 .nodeset v(xdut.xl3.m)={vdd * t3} v(xdut.xl3.mb)={vdd * (1 - t3)} v(xdut.xl3.s)={vdd * t3} v(xdut.xl3.sb)={vdd * (1 - t3)}

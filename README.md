@@ -32,7 +32,7 @@ The blocks are one SPICE subcircuit each in `ip/`, and the logic is
 
 | Block | File | Contents |
 |---|---|---|
-| Bias | `ip/khavo_bias.spice` | 100 uA reference and copy, 10:1 PMOS mirror into a 1 mA VBN diode of ten unit stacks, VCN diodes |
+| Bias | `ip/khavo_bias.spice` | 100 uA cascoded reference and five copies, cascoded PMOS mirror into a 1.5 mA VBN diode of fifteen unit stacks, six VCN diodes |
 | Unit cell | `ip/khavo_unit.spice` | nfet_01v8 source 16/1.6, cascode 8/0.35, nfet_01v8_lvt switch pair 3/0.15 |
 | Array | `ip/khavo_array.spice` | 63 output cells, 17 fill-in cells into VDD, estimated tree loads |
 | Latch and driver | `ip/khavo_latch.spice` | Master and slave cross-coupled latches, reduced-swing driver with a diode low level |

@@ -23,3 +23,14 @@ bits, which is the starting guess that a holding latch needs, and the data
 inputs agree with it. A run keeps its mismatch draw across `reset`. The
 nominal run at tt read an INL of 2e-6 LSB and took 105 s for 64 codes
 (`signoff sim signoff/khavo.toml linearity --corner tt --samples 0`).
+
+## 3 Held master nodes
+
+At ff, -40 C and 1.9 V the operating points fell back to gmin stepping at
+every code, lost the `.nodeset` guess and left each master latch at 0.84 V on
+both nodes, so every code read the same output (`signoff sim` with a scratch
+configuration, `--samples 0`, schematic, both with the bias that had
+uncascoded mirrors and with the cascoded one). At ff, 105 C, 1.9 V with high
+resistors some codes failed the same way and the INL read 21.5 LSB. Each
+master node is now held at its code's rail by a source, which is the level
+that a holding latch keeps anyway. The slave latches are open and follow.
