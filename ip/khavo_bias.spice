@@ -136,15 +136,15 @@ XDIODES15     FOOT   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=16   l=1.6
 XCASCODE1     VCN    VCN    SHIFT1 VSS  sky130_fd_pr__nfet_01v8     w=1.6  l=0.35 nf=1  ad=0.464 as=0.464 pd=3.78   ps=3.78  $ a fifth of the cascode W/L
 XSHIFT1       SHIFT1 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5   $ 2 kohm
 XCASCODE2     VCN    VCN    SHIFT2 VSS  sky130_fd_pr__nfet_01v8     w=1.6  l=0.35 nf=1  ad=0.464 as=0.464 pd=3.78   ps=3.78
-XSHIFT2       SHIFT2 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5 
+XSHIFT2       SHIFT2 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5
 XCASCODE3     VCN    VCN    SHIFT3 VSS  sky130_fd_pr__nfet_01v8     w=1.6  l=0.35 nf=1  ad=0.464 as=0.464 pd=3.78   ps=3.78
-XSHIFT3       SHIFT3 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5 
+XSHIFT3       SHIFT3 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5
 XCASCODE4     VCN    VCN    SHIFT4 VSS  sky130_fd_pr__nfet_01v8     w=1.6  l=0.35 nf=1  ad=0.464 as=0.464 pd=3.78   ps=3.78
-XSHIFT4       SHIFT4 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5 
+XSHIFT4       SHIFT4 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5
 XCASCODE5     VCN    VCN    SHIFT5 VSS  sky130_fd_pr__nfet_01v8     w=1.6  l=0.35 nf=1  ad=0.464 as=0.464 pd=3.78   ps=3.78
-XSHIFT5       SHIFT5 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5 
+XSHIFT5       SHIFT5 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5
 XCASCODE6     VCN    VCN    SHIFT6 VSS  sky130_fd_pr__nfet_01v8     w=1.6  l=0.35 nf=1  ad=0.464 as=0.464 pd=3.78   ps=3.78
-XSHIFT6       SHIFT6 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5 
+XSHIFT6       SHIFT6 VSS    VSS         sky130_fd_pr__res_high_po   w=1.41 l=7.5
 
 *------------------------------------------------------------------------------
 * Decoupling
