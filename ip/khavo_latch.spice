@@ -54,12 +54,12 @@ XMslavp2  SB   S    VDD  VDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58 
 * leads and the falling side follows the slower regenerating node. The low level
 * is the threshold of the diode-connected device above each pull-down, so there
 * is no bias current and no shared low-level node for the edges to disturb.
-XMswnp    SWN  SB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ fast rise into eight switch gates and the H-tree
-XMswnd    SWN  SWN  XN   VSS  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232  as=0.232  pd=2.18 ps=2.18  $ low level and the slow fall that holds the crossing high
-XMswnn    XN   SB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232  as=0.232  pd=2.18 ps=2.18  $ matches the diode so neither limits alone
-XMswpp    SWP  S    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ mirror of XMswnp
-XMswpd    SWP  SWP  XP   VSS  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232  as=0.232  pd=2.18 ps=2.18  $ mirror of XMswnd
-XMswpn    XP   S    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232  as=0.232  pd=2.18 ps=2.18  $ mirror of XMswnn
+XMswnp    SWN  SB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ fast rise into eight switch gates and about 80 fF of drawn tree
+XMswnd    SWN  SWN  XN   VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78 ps=3.78  $ low level and the slow fall that holds the crossing high
+XMswnn    XN   SB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78 ps=3.78  $ matches the diode so neither limits alone
+XMswpp    SWP  S    VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ mirror of XMswnp
+XMswpd    SWP  SWP  XP   VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78 ps=3.78  $ mirror of XMswnd
+XMswpn    XP   S    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78 ps=3.78  $ mirror of XMswnn
 
 * Bleeders keep a few uA in the diode while an output is low, so the low
 * level sits at a fixed point of the diode's curve and no longer creeps down
