@@ -67,9 +67,10 @@ proc dict_value {net layer arm} {
 set width_m2 0.20
 set width_m3 0.30
 
-proc wire2 {net arm x y1 y2} {
+proc wire2 {net arm x y1 y2 {width {}}} {
     global width_m2
-    set half [expr {$width_m2 / 2.0}]
+    if {$width eq {}} {set width $width_m2}
+    set half [expr {$width / 2.0}]
     rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     count $net metal2 $arm [expr {$y2 - $y1}]
 }
@@ -81,7 +82,19 @@ proc wire3 {net arm y x1 x2} {
     count $net metal3 $arm [expr {$x2 - $x1}]
 }
 
-proc via2 {x y} {square via2 $x $y 0.32}
+# The kit's deck wants 0.085 um of metal past a cut on two adjacent edges,
+# more than Magic's own via outline gives, so every via carries its own pads.
+proc via1 {x y} {
+    square via1 $x $y 0.26
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.28
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    square metal3 $x $y 0.37
+}
 
 #-------------------------------------------------------------------------------
 # Devices from the kit's generators
@@ -184,18 +197,18 @@ rect locali [expr {$cascode_x - 0.38}] 5.355 [expr {$cascode_x + 0.38}] 5.525
 # Switch gates up to metal2
 foreach x [list $switch_p $switch_n] {
     mcon $x $gate_y
-    rect metal1 [expr {$x - 0.145}] [expr {$gate_y - 0.13}] \
-        [expr {$x + 0.145}] [expr {$gate_y + 0.13}]
-    square via1 $x $gate_y 0.26
+    rect metal1 [expr {$x - 0.16}] [expr {$gate_y - 0.17}] \
+        [expr {$x + 0.16}] [expr {$gate_y + 0.17}]
+    via1 $x $gate_y
 }
 
 # Output pads
 mcon $outp_x $outp_y
-rect metal1 [expr {$outp_x - 0.145}] [expr {$outp_y - 0.115}] \
-    [expr {$outp_x + 0.145}] [expr {$outp_y + 0.115}]
+rect metal1 [expr {$outp_x - 0.2}] [expr {$outp_y - 0.115}] \
+    [expr {$outp_x + 0.2}] [expr {$outp_y + 0.115}]
 mcon $outn_x $outn_y
-rect metal1 [expr {$outn_x - 0.115}] [expr {$outn_y - 0.145}] \
-    [expr {$outn_x + 0.115}] [expr {$outn_y + 0.145}]
+rect metal1 [expr {$outn_x - 0.115}] [expr {$outn_y - 0.2}] \
+    [expr {$outn_x + 0.115}] [expr {$outn_y + 0.2}]
 
 property FIXED_BBOX "0 0 [expr {round($cell_width * 200)}] [expr {round($cell_height * 200)}]"
 
@@ -306,8 +319,7 @@ proc rail_to_strap {name y {from 63.0}} {
     global strap_x
     set x [dict get $strap_x $name]
     rect metal1 $from [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    square via1 $x $y 0.26
+    via1 $x $y
 }
 
 for {set row -2} {$row <= 9} {incr row} {
@@ -324,7 +336,7 @@ proc vss_strap {x y1 y2} {
     rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     for {set row -2} {$row <= 9} {incr row} {
         set y [lindex [cell_point 0 $row 0 $rail_vss] 1]
-        if {$y > $y1 && $y < $y2} {square via1 $x $y 0.26}
+        if {$y > $y1 && $y < $y2} {via1 $x $y}
     }
 }
 
@@ -344,11 +356,11 @@ proc quad_origin {qx qy} {
 }
 
 proc stack {x y from} {
-    if {$from eq "metal1"} {square via1 $x $y 0.26}
-    square metal3 $x $y 0.5
-    square via2 $x $y 0.28
+    if {$from eq "metal1"} {via1 $x $y}
+    via2 $x $y
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
     square via3 $x $y 0.32
-    square metal4 $x $y 0.5
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
 }
 
 # fill_cell is the quad corner (0 BL, 1 BR) whose outputs go to VDD, or -1
@@ -360,13 +372,13 @@ proc quad_outputs {qx qy {fill_cell -1}} {
     # OUTN, one via per cell and a riser through the quad centre
     set cells_n {6.685 7.315}
     if {$fill_cell == 1} {set cells_n {6.685}}
-    foreach x $cells_n {square via1 [expr {$x0 + $x}] [expr {$y0 + $outn_y}] 0.26}
-    foreach x {6.685 7.315} {square via1 [expr {$x0 + $x}] [expr {$y0 + $top - $outn_y}] 0.26}
-    set right [expr {$fill_cell == 1 ? 7.1 : 7.445}]
-    rect metal2 [expr {$x0 + 6.555}] [expr {$y0 + $outn_y - 0.1}] \
-        [expr {$x0 + $right}] [expr {$y0 + $outn_y + 0.1}]
-    rect metal2 [expr {$x0 + 6.555}] [expr {$y0 + $top - $outn_y - 0.1}] \
-        [expr {$x0 + 7.445}] [expr {$y0 + $top - $outn_y + 0.1}]
+    foreach x $cells_n {via1 [expr {$x0 + $x}] [expr {$y0 + $outn_y}]}
+    foreach x {6.685 7.315} {via1 [expr {$x0 + $x}] [expr {$y0 + $top - $outn_y}]}
+    set right [expr {$fill_cell == 1 ? 7.1 : 7.475}]
+    rect metal2 [expr {$x0 + 6.525}] [expr {$y0 + $outn_y - 0.16}] \
+        [expr {$x0 + $right}] [expr {$y0 + $outn_y + 0.16}]
+    rect metal2 [expr {$x0 + 6.525}] [expr {$y0 + $top - $outn_y - 0.16}] \
+        [expr {$x0 + 7.475}] [expr {$y0 + $top - $outn_y + 0.16}]
     rect metal2 [expr {$x0 + 6.9}] [expr {$y0 + 5.1}] \
         [expr {$x0 + 7.1}] [expr {$y0 + $top - $outn_y + 0.1}]
     rect metal2 [expr {$x0 + 6.9}] [expr {$y0 + 5.1}] \
@@ -382,8 +394,8 @@ proc quad_outputs {qx qy {fill_cell -1}} {
     set risers {5.95 8.05}
     if {$fill_cell == 1} {set risers {5.95}}
     foreach x $risers {
-        square via1 [expr {$x0 + $x}] [expr {$y0 + $outp_y}] 0.26
-        square via1 [expr {$x0 + $x}] [expr {$y0 + $top - $outp_y}] 0.26
+        via1 [expr {$x0 + $x}] [expr {$y0 + $outp_y}]
+        via1 [expr {$x0 + $x}] [expr {$y0 + $top - $outp_y}]
         rect metal2 [expr {$x0 + $x - 0.1}] [expr {$y0 + $outp_y}] \
             [expr {$x0 + $x + 0.1}] [expr {$y0 + $top - $outp_y}]
     }
@@ -427,12 +439,13 @@ foreach row {-1 8} {
 proc via4 {x y} {square via4 $x $y 1.18}
 
 proc sum4 {net x1 x2 y} {
-    rect metal4 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    rect metal4 [expr {$x1 - 0.6}] [expr {$y - 0.4}] [expr {$x2 + 0.6}] [expr {$y + 0.4}]
     count $net metal4 tree [expr {$x2 - $x1}]
 }
 
+# Metal5 runs 0.8 um past the via centres at its ends to enclose them
 proc sum5 {net x y1 y2} {
-    rect metal5 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $y2
+    rect metal5 [expr {$x - 0.8}] [expr {$y1 - 0.8}] [expr {$x + 0.8}] [expr {$y2 + 0.8}]
     count $net metal5 tree [expr {$y2 - $y1}]
 }
 
@@ -487,23 +500,24 @@ proc zone_track {zone} {
     set taken [expr {[dict exists $zone_used $zone] ? [dict get $zone_used $zone] : 0}]
     dict set zone_used $zone [expr {$taken + 1}]
     # Alternate outward from the zone centre, keeping clear of the VSS strap
-    set step [expr {$taken / 2 + 1}]
+    # and its vias
+    set step [expr {$taken / 2 + 2}]
     set sign [expr {$taken % 2 == 0 ? 1 : -1}]
     return [expr {$zone + $sign * $step * $track_pitch}]
 }
 
 # Split bars on free metal3 tracks either side of the array centre
 set split_tracks {}
-foreach offset {0.3 0.9 1.5 2.1 2.7 3.3 3.9 4.5 6.2 7.9} {
+foreach offset {0.4 1.1 1.8 2.5 3.2 3.9 6.2 7.9 8.6 11.1} {
     lappend split_tracks [expr {$centre_y + $offset}]
 }
-foreach offset {17.5 16.9 16.3 15.7 15.1 14.5 13.9 13.3 12.7 12.1} {
+foreach offset {17.4 16.7 16.0 15.3 14.6 13.9 13.2 12.5 11.8 11.1} {
     lappend split_tracks [expr {$centre_y - $quad_height + $offset}]
 }
 
 # Feeder tracks above a quad's mid-line, and below it for a downward leaf
-set feeder_up   {9.7 10.3 10.9 11.5}
-set feeder_down {8.5 7.9}
+set feeder_up   {9.7 10.4 11.1 11.8}
+set feeder_down {8.55 7.85}
 
 # Per net: taps {spine y_feeder x} and leaves {spine x y_gate y_feeder}
 set taps   [dict create]
@@ -527,9 +541,11 @@ proc quad_leaves {qx qy cells down spines} {
             if {$net ni $nets_down} {lappend nets_down $net}
         } elseif {$net ni $nets_up} {lappend nets_up $net}
     }
+    # OUTN leaves the top cells at 12.045 um, so the N leaves take the lower
+    # feeders and stop short of its vias.
     set slot 0
-    foreach net $nets_up {
-        foreach pole {P N} {
+    foreach pole {N P} {
+        foreach net $nets_up {
             set feeder($pole$net,0) [expr {$y0 + [lindex $feeder_up $slot]}]
             incr slot
         }
@@ -598,7 +614,7 @@ foreach row {8 -1} {
     set slot 0
     foreach number [lsort -unique $cells] {
         foreach pole {P N} {
-            set feeder($pole$number) [expr {$y_gate + $outward * (0.88 + 0.6 * $slot)}]
+            set feeder($pole$number) [expr {$y_gate + $outward * (0.88 + 0.7 * $slot)}]
             incr slot
         }
     }
@@ -681,7 +697,8 @@ foreach net $nets {
 foreach key [array names drawn] {
     lassign [split $key ,] net x y_feeder
     lassign $drawn($key) low high arm
-    wire2 $net $arm $x $low $high
+    # As wide as the via pads, so that no notch is left between them
+    wire2 $net $arm $x $low $high 0.32
 }
 
 #-------------------------------------------------------------------------------
@@ -689,54 +706,70 @@ foreach key [array names drawn] {
 #-------------------------------------------------------------------------------
 
 # Within a net, the shorter arm's split bar runs on past its last spine until
-# both arms match on metal3. Across nets, every arm's spine runs on past its
-# end to the longest arm on metal2, and the trunk top carries a metal3 stub
-# up to the longest net.
+# both arms match on metal3, and both then run on together towards the ring
+# edge. Whatever is still short of the longest net is a metal3 stub at the
+# trunk top. On metal2 every arm's outermost spine runs on past its far end,
+# and past the split bar where the ring edge is reached, to the longest arm.
 set most_m2 0.0
+set most_m3 0.0
 foreach net $nets {
     foreach arm {L R} {
         set most_m2 [expr {max($most_m2, [dict_value $net metal2 $arm])}]
+        set most_m3 [expr {max($most_m3, [dict_value $net metal3 $arm])}]
     }
 }
 
-set most_m3 0.0
+proc arm_end {net arm} {
+    global trunk_x spine_ends
+    set x_trunk [dict get $trunk_x $net]
+    set end $x_trunk
+    foreach spine [dict keys [dict get $spine_ends $net]] {
+        if {[arm_of $net $spine] ne $arm} continue
+        if {abs($spine - $x_trunk) > abs($end - $x_trunk)} {set end $spine}
+    }
+    return $end
+}
+
 foreach net $nets {
     set y_split [dict get $split_y $net]
-    set x_trunk [dict get $trunk_x $net]
-    set spines [dict keys [dict get $spine_ends $net]]
     set long [expr {max([dict_value $net metal3 L], [dict_value $net metal3 R])}]
+    set room_l [expr {[arm_end $net L] - $ring_left - 0.5}]
+    set room_r [expr {$ring_right - 0.5 - [arm_end $net R]}]
+    set common [expr {max(0.0, min($most_m3 - $long, $room_l - ($long - [dict_value $net metal3 L]),
+                                    $room_r - ($long - [dict_value $net metal3 R])))}]
     foreach arm {L R} {
-        set short [expr {$long - [dict_value $net metal3 $arm]}]
-        if {$short > 0.001} {
-            if {$arm eq "L"} {
-                set end [tcl::mathfunc::min $x_trunk {*}$spines]
-                wire3 $net L $y_split [expr {$end - $short}] $end
-            } else {
-                set end [tcl::mathfunc::max $x_trunk {*}$spines]
-                wire3 $net R $y_split $end [expr {$end + $short}]
-            }
+        set short [expr {$long - [dict_value $net metal3 $arm] + $common}]
+        if {$short < 0.001} continue
+        set end [arm_end $net $arm]
+        if {$arm eq "L"} {
+            wire3 $net L $y_split [expr {$end - $short}] $end
+        } else {
+            wire3 $net R $y_split $end [expr {$end + $short}]
         }
     }
 
-    # The outermost spine on each arm carries the metal2 padding
     foreach arm {L R} {
         set short [expr {$most_m2 - [dict_value $net metal2 $arm]}]
         if {$short < 0.001} continue
-        set best {}
-        dict for {spine y_far} [dict get $spine_ends $net] {
-            if {[arm_of $net $spine] ne $arm} continue
-            if {$best eq {} || abs($spine - $x_trunk) > abs($best - $x_trunk)} {
-                set best $spine
-            }
-        }
-        set y_far [dict get $spine_ends $net $best]
+        set spine [arm_end $net $arm]
+        set y_far [dict get $spine_ends $net $spine]
         if {$y_far >= $y_split} {
-            wire2 $net $arm $best $y_far [expr {$y_far + $short}]
+            set reach [expr {min($short, $ring_top - 0.5 - $y_far)}]
+            wire2 $net $arm $spine $y_far [expr {$y_far + $reach}]
+            set rest [expr {$short - $reach}]
+            if {$rest > 0.001} {wire2 $net $arm $spine [expr {$y_split - $rest}] $y_split}
         } else {
-            wire2 $net $arm $best [expr {$y_far - $short}] $y_far
+            set reach [expr {min($short, $y_far - $ring_bottom - 0.5)}]
+            wire2 $net $arm $spine [expr {$y_far - $reach}] $y_far
+            set rest [expr {$short - $reach}]
+            if {$rest > 0.001} {wire2 $net $arm $spine $y_split [expr {$y_split + $rest}]}
         }
     }
-    set most_m3 [expr {max($most_m3, [dict_value $net metal3 L] + [dict_value $net metal3 R])}]
+}
+
+set most_net 0.0
+foreach net $nets {
+    set most_net [expr {max($most_net, [dict_value $net metal3 L] + [dict_value $net metal3 R])}]
 }
 
 # Trunks of equal length, ports at their tops
@@ -747,7 +780,7 @@ foreach net $nets {
     set y [dict get $split_y $net]
     set top [expr {$y + $trunk_length}]
     wire2 $net trunk $x $y $top
-    set short [expr {$most_m3 - [dict_value $net metal3 L] - [dict_value $net metal3 R]}]
+    set short [expr {$most_net - [dict_value $net metal3 L] - [dict_value $net metal3 R]}]
     if {$short > 0.001} {
         via2 $x $top
         if {$x < $centre_x} {
