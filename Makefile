@@ -18,7 +18,12 @@ STIMULI        = ramp sfdr_lf sfdr_nyq settle
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stimulus/%.spice)
 TYPICAL        = ramp sfdr_lf sfdr_nyq
 
-.PHONY: all build rtl stimulus test test-scripts signoff $(TYPICAL)
+MAGIC          = magic
+MAGICRC        = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON         = $(or $(PYTHON_EXE),python3)
+ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
+
+.PHONY: all build rtl stimulus layout array-caps test test-scripts signoff $(TYPICAL)
 
 #-------------------------------------------------------------------------------
 # Typical whole-DAC simulations
@@ -33,7 +38,7 @@ $(TYPICAL): build
 # Built inputs
 #-------------------------------------------------------------------------------
 
-build: rtl stimulus
+build: rtl stimulus layout
 
 # Decoder image for d_cosim
 rtl: $(RTL_IMAGE)
@@ -49,6 +54,27 @@ $(BUILD)/stimulus/%.spice: scripts/stimulus.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/stimulus.tcl $* > $@.tmp
 	mv $@.tmp $@
+
+#-------------------------------------------------------------------------------
+# Array layout
+#-------------------------------------------------------------------------------
+
+layout: $(ARRAY_GDS)
+
+# The script prints every tree net's drawn length per layer into the log.
+$(ARRAY_GDS): layout/khavo_array.tcl
+	mkdir -p $(dir $@)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/khavo_array.tcl \
+	    > $(BUILD)/layout/khavo_array.log 2>&1 || (cat $(BUILD)/layout/khavo_array.log; exit 1)
+	grep '^length' $(BUILD)/layout/khavo_array.log
+
+# Extracted capacitance of the twenty data nets
+array-caps: layout
+	$(SIGNOFF) extract signoff/khavo_array.toml khavo_array
+	$(TCLSH) scripts/net_caps.tcl $(BUILD)/extracted/khavo_array.spice
+
+doc/khavo_array.png: $(ARRAY_GDS) scripts/array_png.py
+	$(PYTHON) scripts/array_png.py $(ARRAY_GDS) $@
 
 #-------------------------------------------------------------------------------
 # Tests
