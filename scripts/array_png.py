@@ -9,16 +9,16 @@ import klayout.lay as lay
 
 gds_path, png_path = sys.argv[1], sys.argv[2]
 
-# GDS layer, colour, fill pattern (0 solid, 1 hollow), drawn bottom to top
+# GDS layer, colour and KLayout stipple, drawn bottom to top
 LAYERS = [
-    ((65, 20), 0x2e8b57, 0),   # diffusion
-    ((66, 20), 0xd02020, 0),   # poly
-    ((67, 20), 0x9a9a9a, 0),   # li1
-    ((68, 20), 0x3060ff, 0),   # met1
+    ((65, 20), 0x7fcf9f, 0),   # diffusion
+    ((66, 20), 0xe06060, 0),   # poly
+    ((67, 20), 0xb0b0b0, 0),   # li1
+    ((68, 20), 0x3060ff, 2),   # met1
     ((69, 20), 0xe040e0, 0),   # met2
-    ((70, 20), 0x00b0b0, 0),   # met3
+    ((70, 20), 0x00a0a0, 0),   # met3
     ((71, 20), 0xe0a000, 1),   # met4
-    ((72, 20), 0x606060, 1),   # met5
+    ((72, 20), 0x404040, 1),   # met5
 ]
 
 view = lay.LayoutView()
@@ -29,13 +29,12 @@ view.load_layout(gds_path, 0)
 view.max_hier()
 view.clear_layers()
 
-for (layer, datatype), colour, hollow in LAYERS:
+for (layer, datatype), colour, stipple in LAYERS:
     props = lay.LayerPropertiesNode()
     props.source = f"{layer}/{datatype}@1"
     props.fill_color = colour
     props.frame_color = colour
-    props.dither_pattern = 1 if hollow else 0
-    props.transparent = True
+    props.dither_pattern = stipple
     view.insert_layer(view.end_layers(), props)
 
 view.zoom_fit()
