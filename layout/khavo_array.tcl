@@ -282,7 +282,7 @@ proc cell_orient {column row} {
     return 0
 }
 
-# A point drawn in the unparented cell, seen in the array
+# A point of the cell as drawn, at its place in the array
 proc cell_point {column row x y} {
     global cell_width cell_height
     if {$column % 2 != 0} {set x [expr {$cell_width - $x}]}
