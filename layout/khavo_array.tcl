@@ -271,7 +271,7 @@ set binary_down_first  {1 0 0 0}
 set binary_down_second {0 1 0 0}
 
 # Fill-in row above the core, columns 0 to 7; the row below is its point image
-set fill_top {9 9 9 8 8 10 10 10}
+set fill_top {10 10 10 9 9 9 8 8}
 
 proc cell_orient {column row} {
     set flip_x [expr {$column % 2 != 0}]
@@ -329,11 +329,10 @@ for {set row -2} {$row <= 9} {incr row} {
     }
 }
 
-# Core straps at the quad edges; the centre one stops under the trunks
-set core_straps {0 14 42 56}
+# Core VSS straps at the quad edges
 proc vss_strap {x y1 y2} {
     global rail_vss
-    rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
     for {set row -2} {$row <= 9} {incr row} {
         set y [lindex [cell_point 0 $row 0 $rail_vss] 1]
         if {$y > $y1 && $y < $y2} {via1 $x $y}
@@ -485,318 +484,505 @@ foreach {net node} [list IOUTP $node_p IOUTN $node_n] {
 }
 
 #-------------------------------------------------------------------------------
-# Data trees
+# Data tree plan
 #-------------------------------------------------------------------------------
 
-# Each net's trunk comes down from the top on its own metal2 track in the
-# centre zone to its own metal3 split bar. The bar carries the net to metal2
-# spines in the zones beside its two quads (and beside its fill-in cells), and
-# each spine meets a metal3 feeder that ties the leaves of one quad or row.
-set track_pitch 0.45
-set zone_used [dict create]
+# Every data run is its segment's SWP and SWN side by side with a VSS shield
+# outside each line, so that every line sees its partner on one side and a
+# shield on the other, at one pitch per layer.
+set pitch_m2 0.4
+set pitch_m3 0.7
 
-proc zone_track {zone} {
-    global zone_used track_pitch
-    set taken [expr {[dict exists $zone_used $zone] ? [dict get $zone_used $zone] : 0}]
-    dict set zone_used $zone [expr {$taken + 1}]
-    # Alternate outward from the zone centre, keeping clear of the VSS strap
-    # and its vias
-    set step [expr {$taken / 2 + 2}]
-    set sign [expr {$taken % 2 == 0 ? 1 : -1}]
-    return [expr {$zone + $sign * $step * $track_pitch}]
+# Zones: strap x and the direction away from it, towards the quads the zone
+# feeds. Track k of a zone is a shield where k is a multiple of 3, and slot j
+# holds a pair on tracks 3j+1 and 3j+2.
+set zones [dict create \
+    c0L {0.0   1}   c0R {14.0 -1}   c1L {14.0  1}   ccL {28.0 -1} \
+    ccR {28.0  1}   c2R {42.0 -1}   c3L {42.0  1}   c3R {56.0 -1}]
+
+# Bar levels (lower line). They keep 1.1 um from the summation lines and
+# clear of the quad node stacks.
+set bar_levels [dict create \
+    m  30.6   c1 35.6   c2 37.7   r  48.8   u1 53.8 \
+    u2 55.9   t1 67.0   t2 69.1   t3 71.2   t4 73.3]
+
+# Net number, trunk zone and slot, bar, spine zone and slot of the arm to the
+# first quad (A) and to the second (B)
+set trees {
+    1   ccL 3   m    c1L 1   c2R 2
+    2   ccL 2   c1   c2R 1   c1L 2
+    3   ccL 1   c2   c0R 2   c3L 1
+    4   ccL 0   r    c3L 1   c0R 1
+    5   c3R 2   u1   c1L 1   c2R 0
+    6   c3R 3   u2   c2R 1   c1L 0
+    7   ccR 3   t1   c3L 1   c0R 0
+    9   ccR 2   t2   c0L 0   c3R 0
+    10  ccR 1   t3   c0L 1   c3R 1
+    8   ccR 0   t4   c0R 1   c3L 0
 }
 
-# Split bars on free metal3 tracks either side of the array centre
-set split_tracks {}
-foreach offset {0.4 1.1 1.8 2.5 3.2 3.9 6.2 7.9 8.6 11.1} {
-    lappend split_tracks [expr {$centre_y + $offset}]
-}
-foreach offset {17.4 16.7 16.0 15.3 14.6 13.9 13.2 12.5 11.8 11.1} {
-    lappend split_tracks [expr {$centre_y - $quad_height + $offset}]
-}
+# Trunks leave their tops away from the array centre
+set peel_sides [dict create ccL left ccR right c3R right]
 
-# Feeder tracks above a quad's mid-line, and below it for a downward leaf
-set feeder_up   {9.7 10.4 11.1 11.8}
-set feeder_down {8.55 7.85}
+# Feeder levels in a quad (lower line), above and below the gates
+set feeder_up   10.3
+set feeder_down 7.9
 
-# Per net: taps {spine y_feeder x} and leaves {spine x y_gate y_feeder}
-set taps   [dict create]
-set leaves [dict create]
+# Fill-in feeder levels (lower line) in the ring row above the top fill-in row
+set fill_levels [dict create 10 83.0 9 85.1 8 87.2]
 
-proc add_leaf {net spine x y_gate y_feeder} {
-    global taps leaves
-    dict lappend taps $net [list $spine $y_feeder $x]
-    dict lappend leaves $net [list $spine $x $y_gate $y_feeder]
+# Trunks are equal, and the lowest trunk top clears the fill-in feeders
+set trunk_top_lowest 90.0
+
+proc track_x {zone k} {
+    global zones pitch_m2
+    lassign [dict get $zones $zone] strap sign
+    return [expr {$strap + $sign * $pitch_m2 * $k}]
 }
 
-# One quad. cells: data net number of BL BR TL TR; down: leaf directions;
-# spines: pole and number -> spine x.
-proc quad_leaves {qx qy cells down spines} {
-    global feeder_up feeder_down gate_y quad_height
+# The two data lines of a slot, lower x first
+proc slot_lines {zone slot} {
+    return [lsort -real [list [track_x $zone [expr {3 * $slot + 1}]] \
+                             [track_x $zone [expr {3 * $slot + 2}]]]]
+}
+
+# The shields of a slot, the one nearer x first
+proc slot_shields {zone slot near} {
+    set a [track_x $zone [expr {3 * $slot}]]
+    set b [track_x $zone [expr {3 * $slot + 3}]]
+    if {abs($a - $near) <= abs($b - $near)} {return [list $a $b]}
+    return [list $b $a]
+}
+
+# Order of two lines after a corner: 0 keeps lower to lower, 1 swaps them.
+# A bar reaches a spine travelling left or right; a spine reaches a feeder
+# travelling up or down.
+proc bar_turn {travel spine} {
+    if {$spine eq "through"} {set spine up}
+    return [expr {($travel eq "left") == ($spine eq "up") ? 0 : 1}]
+}
+
+proc spine_turn {travel side} {
+    return [expr {($travel eq "up") == ($side eq "right") ? 1 : 0}]
+}
+
+#-------------------------------------------------------------------------------
+# Taps
+#-------------------------------------------------------------------------------
+
+# A tap is one feeder pair off a spine: its lower line, the side it leaves
+# towards, its kind and the gates of each pole by leaf column.
+set taps [dict create]
+
+proc add_gate {number arm key pole x y} {
+    global taps
+    dict set taps $number $arm $key gates $pole $x \
+        [concat [expr {[dict exists $taps $number $arm $key gates $pole $x] ?
+                       [dict get $taps $number $arm $key gates $pole $x] : {}}] $y]
+}
+
+proc spine_of {number arm} {
+    global trees
+    foreach {n tz ts bar az as bz bs} $trees {
+        if {$n == $number} {
+            return [expr {$arm eq "A" ? [list $az $as] : [list $bz $bs]}]
+        }
+    }
+    error "no tree for $number"
+}
+
+# One quad. cells: net number of BL BR TL TR; down: leaf directions.
+proc quad_taps {qx qy arm cells down} {
+    global feeder_up feeder_down gate_y quad_height taps
     lassign [quad_origin $qx $qy] x0 y0
-    set nets_up {}
-    set nets_down {}
-    foreach net $cells is_down $down {
-        if {$is_down} {
-            if {$net ni $nets_down} {lappend nets_down $net}
-        } elseif {$net ni $nets_up} {lappend nets_up $net}
-    }
-    # OUTN leaves the top cells at 12.045 um, so the N leaves take the lower
-    # feeders and stop short of its vias.
-    set slot 0
-    foreach pole {N P} {
-        foreach net $nets_up {
-            set feeder($pole$net,0) [expr {$y0 + [lindex $feeder_up $slot]}]
-            incr slot
-        }
-    }
-    set slot 0
-    foreach net $nets_down {
-        foreach pole {P N} {
-            set feeder($pole$net,1) [expr {$y0 + [lindex $feeder_down $slot]}]
-            incr slot
-        }
-    }
-    foreach corner {0 1 2 3} net $cells is_down $down {
+    foreach corner {0 1 2 3} number $cells is_down $down {
         set right [expr {$corner % 2}]
         set y [expr {$corner / 2 ? $y0 + $quad_height - $gate_y : $y0 + $gate_y}]
+        set key q$qx$qy
+        set level [expr {$y0 + ($is_down ? $feeder_down : $feeder_up)}]
+        lassign [slot_lines {*}[spine_of $number $arm]] spine
+        dict set taps $number $arm $key level $level
+        dict set taps $number $arm $key side [expr {$x0 + 7.0 > $spine ? "right" : "left"}]
+        dict set taps $number $arm $key kind [expr {$is_down ? "down" : "up"}]
         foreach pole {P N} offset {5.435 6.465} {
             set x [expr {$right ? $x0 + 14.0 - $offset : $x0 + $offset}]
-            add_leaf SW$pole$net [dict get $spines $pole$net] $x $y $feeder($pole$net,$is_down)
+            add_gate $number $arm $key $pole $x $y
         }
     }
 }
 
-# Zones by quad column: the spine zone of a quad in column 0 is the array's
-# left edge, and so on; the second quad's zone is the point image.
-proc quad_zone {qx} {return [lindex {0 14 42 56} $qx]}
-
-set nets {}
-set split_y [dict create]
-set trunk_x [dict create]
-set slot 0
 foreach {segment qx qy numbers} $segments {
-    set spine_a [dict create]
-    set spine_b [dict create]
-    foreach number $numbers {
-        foreach pole {P N} {
-            set net SW$pole$number
-            lappend nets $net
-            dict set split_y $net [lindex $split_tracks $slot]
-            dict set trunk_x $net [expr {$centre_x - 4.275 + $track_pitch * $slot}]
-            dict set spine_a $pole$number [zone_track [quad_zone $qx]]
-            dict set spine_b $pole$number [zone_track [quad_zone [expr {3 - $qx}]]]
-            incr slot
-        }
-    }
     if {$segment eq "B"} {
-        quad_leaves $qx $qy $binary_first $binary_down_first $spine_a
-        quad_leaves [expr {3 - $qx}] [expr {3 - $qy}] $binary_second $binary_down_second $spine_b
+        quad_taps $qx $qy A $binary_first $binary_down_first
+        quad_taps [expr {3 - $qx}] [expr {3 - $qy}] B $binary_second $binary_down_second
     } else {
         set cells [lrepeat 4 [lindex $numbers 0]]
-        quad_leaves $qx $qy $cells {0 0 0 0} $spine_a
-        quad_leaves [expr {3 - $qx}] [expr {3 - $qy}] $cells {0 0 0 0} $spine_b
+        quad_taps $qx $qy A $cells {0 0 0 0}
+        quad_taps [expr {3 - $qx}] [expr {3 - $qy}] B $cells {0 0 0 0}
     }
 }
 
-# Binary fill-in spines sit in the zones next to their cells
-set fill_zone_top [dict create 9 14 8 42 10 42]
-foreach row {8 -1} {
+# Fill-in rows: the top row hangs off arm A, its point image off arm B
+foreach row {8 -1} arm {A B} {
     set cells [expr {$row > 0 ? $fill_top : [lreverse $fill_top]}]
-    set spines [dict create]
-    foreach number {8 9 10} {
-        set zone [dict get $fill_zone_top $number]
-        if {$row < 0} {set zone [expr {56 - $zone}]}
-        foreach pole {P N} {dict set spines $pole$number [zone_track $zone]}
-    }
-    set outward [expr {$row > 0 ? 1 : -1}]
     set y_gate [lindex [cell_point 0 $row 0 $gate_y] 1]
-    set slot 0
-    foreach number [lsort -unique $cells] {
-        foreach pole {P N} {
-            set feeder($pole$number) [expr {$y_gate + $outward * (0.88 + 0.7 * $slot)}]
-            incr slot
-        }
-    }
     foreach column {0 1 2 3 4 5 6 7} number $cells {
+        set level [dict get $fill_levels $number]
+        if {$row < 0} {set level [expr {2 * $centre_y - $level - $pitch_m3}]}
+        lassign [slot_lines {*}[spine_of $number $arm]] spine
+        dict set taps $number $arm fill level $level
+        dict set taps $number $arm fill side [expr {$row > 0 ? "right" : "left"}]
+        dict set taps $number $arm fill kind fill
         foreach pole {P N} offset {5.435 6.465} {
             set x [lindex [cell_point $column $row $offset 0] 0]
-            add_leaf SW$pole$number [dict get $spines $pole$number] $x $y_gate $feeder($pole$number)
+            add_gate $number $arm fill $pole $x $y_gate
         }
     }
+}
+
+#-------------------------------------------------------------------------------
+# Tree geometry
+#-------------------------------------------------------------------------------
+
+# Drawn pieces are collected first. Data wires: {net layer arm x1 y1 x2 y2};
+# shields: {layer x1 y1 x2 y2} along their centre lines.
+set data_wires {}
+set data_vias  {}
+set shields    {}
+set slot_use   [dict create]
+
+proc data2 {net arm x y1 y2} {
+    global data_wires
+    lappend data_wires [list $net metal2 $arm $x [expr {min($y1, $y2)}] $x [expr {max($y1, $y2)}]]
+}
+
+proc data3 {net arm y x1 x2} {
+    global data_wires
+    lappend data_wires [list $net metal3 $arm [expr {min($x1, $x2)}] $y [expr {max($x1, $x2)}] $y]
+}
+
+proc shield2 {x y1 y2} {
+    global shields
+    lappend shields [list metal2 $x [expr {min($y1, $y2)}] $x [expr {max($y1, $y2)}]]
+}
+
+proc shield3 {y x1 x2} {
+    global shields
+    lappend shields [list metal3 [expr {min($x1, $x2)}] $y [expr {max($x1, $x2)}] $y]
+}
+
+proc use_slot {zone slot y1 y2} {
+    global slot_use
+    set key $zone,$slot
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    if {[dict exists $slot_use $key]} {
+        lassign [dict get $slot_use $key] a b
+        set low [expr {min($low, $a)}]
+        set high [expr {max($high, $b)}]
+    }
+    dict set slot_use $key [list $low $high]
+}
+
+set tree_bars [dict create]
+foreach {number trunk_zone trunk_slot bar zone_a slot_a zone_b slot_b} $trees {
+    dict set tree_bars $number [dict get $bar_levels $bar]
+}
+set lowest_bar [tcl::mathfunc::min {*}[dict values $bar_levels]]
+set trunk_length [expr {$trunk_top_lowest - $lowest_bar}]
+set trunk_tops [dict create]
+
+foreach {number trunk_zone trunk_slot bar zone_a slot_a zone_b slot_b} $trees {
+    set y_bar [dict get $bar_levels $bar]
+    set y_line [dict create P $y_bar N [expr {$y_bar + $pitch_m3}]]
+
+    # Trunk lines land on the bar. The line on the outside of the turn at
+    # the trunk top lands on the upper bar line, and P takes the lower one.
+    set trunk_lines [slot_lines $trunk_zone $trunk_slot]
+    set peel [dict get $peel_sides $trunk_zone]
+    set upper_index [expr {$peel eq "left" ? 1 : 0}]
+    set x_trunk [dict create]
+    foreach index {0 1} x $trunk_lines {
+        dict set x_trunk [expr {$index == $upper_index ? "N" : "P"}] $x
+    }
+    foreach pole {P N} {
+        set net SW$pole$number
+        set x [dict get $x_trunk $pole]
+        set y [dict get $y_line $pole]
+        data2 $net trunk $x $y [expr {$y + $trunk_length}]
+        lappend data_vias [list $x $y]
+    }
+    set x_mid [expr {([dict get $x_trunk P] + [dict get $x_trunk N]) / 2.0}]
+    dict set trunk_tops $number [list $trunk_zone $trunk_slot $peel \
+        [dict get $x_trunk P] [expr {$y_bar + $trunk_length}] \
+        [dict get $x_trunk N] [expr {$y_bar + $pitch_m3 + $trunk_length}]]
+    use_slot $trunk_zone $trunk_slot $y_bar [expr {$y_bar + $trunk_length - 1.6}]
+
+    # Spine lines per arm, joined to the bar lines as at a corner
+    set x_spine [dict create]
+    set ends [dict create]
+    foreach arm {A B} zone [list $zone_a $zone_b] slot [list $slot_a $slot_b] {
+        set spine_lines [slot_lines $zone $slot]
+        set levels {}
+        dict for {key tap} [dict get $taps $number $arm] {lappend levels [dict get $tap level]}
+        set above [expr {[tcl::mathfunc::max {*}$levels] > $y_bar}]
+        set below [expr {[tcl::mathfunc::min {*}$levels] < $y_bar}]
+        set direction [expr {$above && $below ? "through" : ($above ? "up" : "down")}]
+        set travel [expr {[lindex $spine_lines 0] < $x_mid ? "left" : "right"}]
+        set swap [bar_turn $travel $direction]
+        foreach pole {P N} index {0 1} {
+            dict set x_spine $arm $pole [lindex $spine_lines [expr {$swap ? 1 - $index : $index}]]
+        }
+        dict set taps $number $arm spine [list $zone $slot $direction]
+        dict lappend ends $travel [list [lindex $spine_lines 0] $arm $zone $slot $direction]
+    }
+
+    # The bar runs from the trunk to the farthest spine on each side
+    foreach pole {P N} {
+        set net SW$pole$number
+        set y [dict get $y_line $pole]
+        set x_from [dict get $x_trunk $pole]
+        foreach side {left right} {
+            if {![dict exists $ends $side]} continue
+            set far {}
+            foreach end [dict get $ends $side] {
+                lassign $end x arm
+                set x_to [dict get $x_spine $arm $pole]
+                lappend data_vias [list $x_to $y]
+                if {$far eq {} || abs($x_to - $x_from) > abs([lindex $far 0] - $x_from)} {
+                    set far [list $x_to $arm]
+                }
+            }
+            data3 $net [lindex $far 1] $y $x_from [lindex $far 0]
+        }
+    }
+
+    # Bar shields. At each end the outer one reaches the far shield of the
+    # slot there and the inner one stops at the near shield; a trunk at an
+    # end counts as a spine going up.
+    set extremes {}
+    foreach side {left right} {
+        if {[dict exists $ends $side]} {
+            set sorted [lsort -real -index 0 [dict get $ends $side]]
+            set end [expr {$side eq "left" ? [lindex $sorted 0] : [lindex $sorted end]}]
+            lappend extremes [lrange $end 2 4]
+        } else {
+            lappend extremes [list $trunk_zone $trunk_slot up]
+        }
+    }
+    set x_inside [expr {([lindex [slot_lines {*}[lrange [lindex $extremes 0] 0 1]] 0] +
+                         [lindex [slot_lines {*}[lrange [lindex $extremes 1] 0 1]] 0]) / 2.0}]
+    set shield_ends [dict create low {} high {}]
+    foreach extreme $extremes {
+        lassign $extreme zone slot direction
+        lassign [slot_shields $zone $slot $x_inside] near far
+        set outer [expr {$direction eq "down" ? "high" : "low"}]
+        foreach which {low high} {
+            dict lappend shield_ends $which \
+                [expr {$which eq $outer && $direction ne "through" ? $far : $near}]
+        }
+    }
+    shield3 [expr {$y_bar - $pitch_m3}] {*}[dict get $shield_ends low]
+    shield3 [expr {$y_bar + 2 * $pitch_m3}] {*}[dict get $shield_ends high]
+
+    # Spines, feeders and leaves
+    foreach arm {A B} {
+        lassign [dict get $taps $number $arm spine] zone slot direction
+        set spine_lines [slot_lines $zone $slot]
+        set low $y_bar
+        set high [expr {$y_bar + $pitch_m3}]
+        dict for {key tap} [dict get $taps $number $arm] {
+            if {$key eq "spine"} continue
+            set level [dict get $tap level]
+            set side [dict get $tap side]
+            set tap_lines [list $level [expr {$level + $pitch_m3}]]
+            set swap [spine_turn [expr {$level > $y_bar ? "up" : "down"}] $side]
+            set sign [expr {$side eq "right" ? 1 : -1}]
+            foreach pole {P N} {
+                set net SW$pole$number
+                set x_s [dict get $x_spine $arm $pole]
+                set y_f [lindex $tap_lines [expr {[lsearch $spine_lines $x_s] ^ $swap}]]
+                set far $x_s
+                dict for {x ys} [dict get $tap gates $pole] {
+                    if {$sign * ($x - $far) > 0} {set far $x}
+                    set y_low  [tcl::mathfunc::min $y_f {*}$ys]
+                    set y_high [tcl::mathfunc::max $y_f {*}$ys]
+                    lappend data_wires [list $net metal2 $arm $x $y_low $x $y_high 0.32]
+                    lappend data_vias [list $x $y_f]
+                }
+                data3 $net $arm $y_f $x_s $far
+                lappend data_vias [list $x_s $y_f]
+                dict set taps $number $arm $key far $pole $far
+                dict set taps $number $arm $key spine_end $pole $y_f
+            }
+            set low  [expr {min($low, $level)}]
+            set high [expr {max($high, $level + $pitch_m3)}]
+        }
+        foreach pole {P N} {
+            set net SW$pole$number
+            set ys [list [dict get $y_line $pole]]
+            dict for {key tap} [dict get $taps $number $arm] {
+                if {$key eq "spine"} continue
+                lappend ys [dict get [dict get $tap spine_end] $pole]
+            }
+            data2 $net $arm [dict get $x_spine $arm $pole] \
+                [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        }
+        use_slot $zone $slot $low $high
+    }
+}
+
+# Feeder shields. At a corner the outer shield reaches back to the spine's
+# far shield and the inner one starts at the near one; off a through spine
+# both start at the near one.
+dict for {number arms} $taps {
+    dict for {arm entries} $arms {
+        lassign [dict get $entries spine] zone slot direction
+        set y_bar [dict get $tree_bars $number]
+        dict for {key tap} $entries {
+            if {$key eq "spine"} continue
+            set level [dict get $tap level]
+            set sign [expr {[dict get $tap side] eq "right" ? 1 : -1}]
+            set spine_x [lindex [slot_lines $zone $slot] 0]
+            lassign [slot_shields $zone $slot [expr {$spine_x + $sign * 5.0}]] near far
+            set far_x [expr {$sign > 0 ? max([dict get $tap far P], [dict get $tap far N])
+                                       : min([dict get $tap far P], [dict get $tap far N])}]
+            set end [expr {$far_x + $sign * 0.55}]
+            set up [expr {$level > $y_bar}]
+            set last 1
+            dict for {other entry} $entries {
+                if {$other eq "spine" || $other eq $key} continue
+                set l2 [dict get $entry level]
+                if {($up && $l2 > $level) || (!$up && $l2 < $level)} {set last 0}
+            }
+            set outer [expr {$up ? "high" : "low"}]
+            foreach which {low high} y [list [expr {$level - $pitch_m3}] [expr {$level + 2 * $pitch_m3}]] {
+                set start [expr {$last && $which eq $outer ? $far : $near}]
+                set stop $end
+                # A down feeder's lower shield stops short of the quad's P node
+                # stack, which sits on the same level.
+                if {$which eq "low" && [dict get $tap kind] eq "down"} {
+                    set x0 [expr {14.0 * floor($far_x / 14.0)}]
+                    set stop [expr {$sign > 0 ? min($end, $x0 + 4.65) : max($end, $x0 + 5.85)}]
+                }
+                shield3 $y $start $stop
+            }
+        }
+    }
+}
+
+#-------------------------------------------------------------------------------
+# Zone shields and core straps
+#-------------------------------------------------------------------------------
+
+# A zone shield spans the slots either side of it and reaches past their
+# turns, where the bar and feeder shields meet it.
+dict for {zone spec} $zones {
+    set slots {}
+    foreach key [dict keys $slot_use $zone,*] {lappend slots [lindex [split $key ,] 1]}
+    if {$slots eq {}} continue
+    for {set j 0} {$j <= [tcl::mathfunc::max {*}$slots] + 1} {incr j} {
+        set spans {}
+        foreach slot [list [expr {$j - 1}] $j] {
+            if {[dict exists $slot_use $zone,$slot]} {
+                lappend spans {*}[dict get $slot_use $zone,$slot]
+            }
+        }
+        if {$spans eq {}} continue
+        shield2 [track_x $zone [expr {3 * $j}]] \
+            [expr {[tcl::mathfunc::min {*}$spans] - 0.9}] \
+            [expr {[tcl::mathfunc::max {*}$spans] + 0.9}]
+    }
+}
+
+set core_straps {0 14 28 42 56}
+foreach x $core_straps {
+    vss_strap $x [expr {$ring_bottom + 0.2}] [expr {$ring_top - 0.2}]
 }
 
 #-------------------------------------------------------------------------------
 # Draw the trees
 #-------------------------------------------------------------------------------
 
-# Arms are named by the side of the trunk that feeds them
-proc arm_of {net x} {
-    global trunk_x
-    return [expr {$x < [dict get $trunk_x $net] ? "L" : "R"}]
-}
+proc point {x y} {return [list [grid $x] [grid $y]]}
 
-set spine_ends [dict create]
-foreach net $nets {
-    set y_split [dict get $split_y $net]
-    set x_trunk [dict get $trunk_x $net]
-
-    # Group taps by spine: spine -> list of {y_feeder x}
-    set by_spine [dict create]
-    foreach tap [dict get $taps $net] {
-        lassign $tap spine y x
-        dict lappend by_spine $spine [list $y $x]
-    }
-
-    # Split bar from the farthest spine on one side to the other
-    set spines [dict keys $by_spine]
-    set left  [tcl::mathfunc::min $x_trunk {*}$spines]
-    set right [tcl::mathfunc::max $x_trunk {*}$spines]
-    wire3 $net L $y_split $left $x_trunk
-    wire3 $net R $y_split $x_trunk $right
-    via2 $x_trunk $y_split
-
-    dict for {spine list} $by_spine {
-        set arm [arm_of $net $spine]
-        via2 $spine $y_split
-
-        # Feeders, one per distinct track on this spine
-        set feeders [dict create]
-        foreach item $list {
-            lassign $item y x
-            dict lappend feeders $y $x
-        }
-        set y_far $y_split
-        dict for {y xs} $feeders {
-            set low  [tcl::mathfunc::min $spine {*}$xs]
-            set high [tcl::mathfunc::max $spine {*}$xs]
-            wire3 $net $arm $y $low $high
-            via2 $spine $y
-            foreach x $xs {via2 $x $y}
-            if {abs($y - $y_split) > abs($y_far - $y_split)} {set y_far $y}
-        }
-        wire2 $net $arm $spine [expr {min($y_split, $y_far)}] [expr {max($y_split, $y_far)}]
-        dict set spine_ends $net $spine $y_far
-    }
-
-    # Leaves from the gates to their feeders
-    foreach leaf [dict get $leaves $net] {
-        lassign $leaf spine x y_gate y_feeder
-        set arm [arm_of $net $spine]
-        set low  [expr {min($y_gate, $y_feeder)}]
-        set high [expr {max($y_gate, $y_feeder)}]
-        # Leaves that pass a second gate of the same net are drawn once
-        if {[info exists drawn($net,$x,$y_feeder)]} {
-            set old $drawn($net,$x,$y_feeder)
-            set low  [expr {min($low, [lindex $old 0])}]
-            set high [expr {max($high, [lindex $old 1])}]
-        }
-        set drawn($net,$x,$y_feeder) [list $low $high $arm]
+foreach wire $data_wires {
+    lassign $wire net layer arm x1 y1 x2 y2 width
+    if {$layer eq "metal2"} {
+        wire2 $net $arm $x1 $y1 $y2 $width
+    } else {
+        wire3 $net $arm $y1 $x1 $x2
     }
 }
-foreach key [array names drawn] {
-    lassign [split $key ,] net x y_feeder
-    lassign $drawn($key) low high arm
-    # As wide as the via pads, so that no notch is left between them
-    wire2 $net $arm $x $low $high 0.32
+set drawn_vias {}
+foreach spot $data_vias {lappend drawn_vias [point {*}$spot]}
+foreach spot [lsort -unique $drawn_vias] {via2 {*}$spot}
+
+# Shields: every metal3 shield is tied down where it crosses a metal2 shield
+# or a core strap, and metal2 shields drop to every VSS rail they cross.
+set rails {}
+for {set row -2} {$row <= 9} {incr row} {
+    lappend rails [lindex [cell_point 0 $row 0 $rail_vss] 1]
 }
-
-#-------------------------------------------------------------------------------
-# Padding
-#-------------------------------------------------------------------------------
-
-# Within a net, the shorter arm's split bar runs on past its last spine until
-# both arms match on metal3, and both then run on together towards the ring
-# edge. Whatever is still short of the longest net is a metal3 stub at the
-# trunk top. On metal2 every arm's outermost spine runs on past its far end,
-# and past the split bar where the ring edge is reached, to the longest arm.
-set most_m2 0.0
-set most_m3 0.0
-foreach net $nets {
-    foreach arm {L R} {
-        set most_m2 [expr {max($most_m2, [dict_value $net metal2 $arm])}]
-        set most_m3 [expr {max($most_m3, [dict_value $net metal3 $arm])}]
-    }
-}
-
-proc arm_end {net arm} {
-    global trunk_x spine_ends
-    set x_trunk [dict get $trunk_x $net]
-    set end $x_trunk
-    foreach spine [dict keys [dict get $spine_ends $net]] {
-        if {[arm_of $net $spine] ne $arm} continue
-        if {abs($spine - $x_trunk) > abs($end - $x_trunk)} {set end $spine}
-    }
-    return $end
-}
-
-foreach net $nets {
-    set y_split [dict get $split_y $net]
-    set long [expr {max([dict_value $net metal3 L], [dict_value $net metal3 R])}]
-    set room_l [expr {[arm_end $net L] - $ring_left - 0.5}]
-    set room_r [expr {$ring_right - 0.5 - [arm_end $net R]}]
-    set common [expr {max(0.0, min($most_m3 - $long, $room_l - ($long - [dict_value $net metal3 L]),
-                                    $room_r - ($long - [dict_value $net metal3 R])))}]
-    foreach arm {L R} {
-        set short [expr {$long - [dict_value $net metal3 $arm] + $common}]
-        if {$short < 0.001} continue
-        set end [arm_end $net $arm]
-        if {$arm eq "L"} {
-            wire3 $net L $y_split [expr {$end - $short}] $end
-        } else {
-            wire3 $net R $y_split $end [expr {$end + $short}]
-        }
-    }
-
-    foreach arm {L R} {
-        set short [expr {$most_m2 - [dict_value $net metal2 $arm]}]
-        if {$short < 0.001} continue
-        set spine [arm_end $net $arm]
-        set y_far [dict get $spine_ends $net $spine]
-        if {$y_far >= $y_split} {
-            set reach [expr {min($short, $ring_top - 0.5 - $y_far)}]
-            wire2 $net $arm $spine $y_far [expr {$y_far + $reach}]
-            set rest [expr {$short - $reach}]
-            if {$rest > 0.001} {wire2 $net $arm $spine [expr {$y_split - $rest}] $y_split}
-        } else {
-            set reach [expr {min($short, $y_far - $ring_bottom - 0.5)}]
-            wire2 $net $arm $spine [expr {$y_far - $reach}] $y_far
-            set rest [expr {$short - $reach}]
-            if {$rest > 0.001} {wire2 $net $arm $spine $y_split [expr {$y_split + $rest}]}
-        }
-    }
-}
-
-set most_net 0.0
-foreach net $nets {
-    set most_net [expr {max($most_net, [dict_value $net metal3 L] + [dict_value $net metal3 R])}]
-}
-
-# Trunks of equal length, ports at their tops
-set lowest_split [tcl::mathfunc::min {*}[dict values $split_y]]
-set trunk_length [expr {$ring_top + 1.0 - $lowest_split}]
-foreach net $nets {
-    set x [dict get $trunk_x $net]
-    set y [dict get $split_y $net]
-    set top [expr {$y + $trunk_length}]
-    wire2 $net trunk $x $y $top
-    set short [expr {$most_net - [dict_value $net metal3 L] - [dict_value $net metal3 R]}]
-    if {$short > 0.001} {
-        via2 $x $top
-        if {$x < $centre_x} {
-            wire3 $net trunk $top [expr {$x - $short}] $x
-        } else {
-            wire3 $net trunk $top $x [expr {$x + $short}]
-        }
-    }
-    pin $net metal2 $x [expr {$top - 0.6}]
-}
-
+set verticals {}
 foreach x $core_straps {
-    vss_strap $x [expr {$ring_bottom + 0.2}] [expr {$ring_top - 0.2}]
+    lappend verticals [list $x [expr {$ring_bottom + 0.2}] [expr {$ring_top - 0.2}] strap]
 }
-vss_strap $centre_x [expr {$ring_bottom + 0.2}] [expr {$lowest_split - 1.0}]
+foreach item $shields {
+    lassign $item layer x1 y1 x2 y2
+    if {$layer eq "metal2"} {lappend verticals [list $x1 $y1 $y2 shield]}
+}
 
+# Two cuts on one line keep 0.45 um apart, and a tie never lands on a strap's
+# rail via.
+proc near_cut {cuts x y} {
+    if {![dict exists $cuts [grid $x]]} {return 0}
+    foreach other [dict get $cuts [grid $x]] {
+        if {abs($other - $y) < 0.45} {return 1}
+    }
+    return 0
+}
+
+set strap_cuts [dict create]
+foreach x $core_straps {
+    foreach y $rails {dict lappend strap_cuts [grid $x] $y}
+}
+set tie_cuts [dict create]
+foreach item $shields {
+    lassign $item layer x1 y x2
+    if {$layer ne "metal3"} continue
+    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    foreach vertical $verticals {
+        lassign $vertical x ya yb
+        if {$x < $x1 - 0.001 || $x > $x2 + 0.001 || $y < $ya - 0.001 || $y > $yb + 0.001} continue
+        if {[near_cut $strap_cuts $x $y] || [near_cut $tie_cuts $x $y]} continue
+        via2 $x $y
+        dict lappend tie_cuts [grid $x] $y
+    }
+}
+foreach item $shields {
+    lassign $item layer x y1 x2 y2
+    if {$layer ne "metal2"} continue
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    foreach y $rails {
+        if {$y < $y1 + 0.2 || $y > $y2 - 0.2} continue
+        if {[near_cut $strap_cuts $x $y] || [near_cut $tie_cuts $x $y]} continue
+        via1 $x $y
+        dict lappend strap_cuts [grid $x] $y
+    }
+}
+
+set nets {}
+for {set number 1} {$number <= 10} {incr number} {
+    lappend nets SWP$number SWN$number
+}
+
+# Ports at the trunk tops
+dict for {number spot} $trunk_tops {
+    lassign $spot zone slot peel x_p y_p x_n y_n
+    pin SWP$number metal2 $x_p [expr {$y_p - 0.3}]
+    pin SWN$number metal2 $x_n [expr {$y_n - 0.3}]
+}
 #-------------------------------------------------------------------------------
 # Supply pins and output
 #-------------------------------------------------------------------------------
