@@ -515,10 +515,10 @@ set trees {
     4   ccL 0   r    c3L 1   c0R 1
     5   c3R 2   u1   c1L 1   c2R 0
     6   c3R 3   u2   c2R 1   c1L 0
-    7   ccR 3   t1   c3L 1   c0R 0
-    9   ccR 2   t2   c0L 0   c3R 0
+    8   ccR 3   t1   c0R 1   c3L 0
+    7   ccR 2   t2   c3L 1   c0R 0
     10  ccR 1   t3   c0L 1   c3R 1
-    8   ccR 0   t4   c0R 1   c3L 0
+    9   ccR 0   t4   c0L 0   c3R 0
 }
 
 # Trunks leave their tops away from the array centre
@@ -872,6 +872,329 @@ dict for {number arms} $taps {
 }
 
 #-------------------------------------------------------------------------------
+# Padding strip
+#-------------------------------------------------------------------------------
+
+# Above the ring each pair turns off its trunk top towards its own column,
+# climbs a metal2 serpentine and then a metal3 serpentine, and rises to its
+# port. Pairs leave the trunk bundles outermost first, so that no run crosses
+# another, and every run keeps its shields.
+#
+# Net number, the column's edge next to the trunk and its far edge, and the
+# legs of its metal2 serpentine. Neighbouring columns keep 0.8 um apart, so
+# that their shields never meet.
+set columns {
+    4   27.0   18.6   7
+    3   17.8    9.4   7
+    2    8.6    0.2   7
+    1   -0.6   -9.0   7
+    9   28.0   31.4   1
+    10  33.6   43.2   1
+    7   44.0   52.4   7
+    8   53.2   59.6   1
+    6   60.4   71.2   9
+    5   72.0   82.8   9
+}
+
+set column_of [dict create]
+foreach {number near far legs_v} $columns {
+    dict set column_of $number [list $near $far $legs_v]
+}
+
+# Slack over the longest net's own padding
+set padding_slack_m2 1.0
+set padding_slack_m3 1.0
+
+# Lines at an offset from a centre line. The points alternate vertical
+# (metal2) and horizontal (metal3) runs, and the offset counts pitches to the
+# left of travel.
+proc offset_line {points offset} {
+    global pitch_m2 pitch_m3
+    set levels {}
+    set count [expr {[llength $points] / 2 - 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] xa ya xb yb
+        if {abs($xa - $xb) < 1e-6} {
+            set sign [expr {$yb > $ya ? -1 : 1}]
+            lappend levels v [expr {$xa + $sign * $offset * $pitch_m2}]
+        } else {
+            set sign [expr {$xb > $xa ? 1 : -1}]
+            lappend levels h [expr {$ya + $sign * $offset * $pitch_m3}]
+        }
+    }
+    lassign $points x0 y0
+    lassign [lrange $points end-1 end] xn yn
+    set line {}
+    set previous {}
+    foreach {kind value} $levels {
+        if {$previous eq {}} {
+            lappend line [expr {$kind eq "v" ? [list $value $y0] : [list $x0 $value]}]
+        } else {
+            lassign $previous pkind pvalue
+            lappend line [expr {$kind eq "h" ? [list $pvalue $value] : [list $value $pvalue]}]
+        }
+        set previous [list $kind $value]
+    }
+    lassign $previous kind value
+    lappend line [expr {$kind eq "v" ? [list $value $yn] : [list $xn $value]}]
+    return $line
+}
+
+proc line_lengths {line} {
+    set m2 0.0
+    set m3 0.0
+    foreach a [lrange $line 0 end-1] b [lrange $line 1 end] {
+        lassign $a xa ya
+        lassign $b xb yb
+        set m2 [expr {$m2 + abs($yb - $ya)}]
+        set m3 [expr {$m3 + abs($xb - $xa)}]
+    }
+    return [list $m2 $m3]
+}
+
+# Centre line of a pair's padding. Metal3 legs span a width from the side
+# where the metal2 serpentine ends, and a part leg closes the run.
+proc padding_path {number height_v legs_h span part} {
+    global column_of trunk_tops pitch_m3
+    lassign [dict get $trunk_tops $number] zone slot peel x_p y_p x_n y_n
+    lassign [dict get $column_of $number] near far legs_v
+    set sign [expr {$far > $near ? 1 : -1}]
+    set x_c [expr {($x_p + $x_n) / 2.0}]
+    set y_c [expr {min($y_p, $y_n) + $pitch_m3 / 2.0}]
+    set x [expr {$near + $sign * 0.6}]
+    # A column straight above its trunk needs no turn off it
+    if {abs($x - $x_c) < 0.01} {
+        set points [list $x_c [expr {min($y_p, $y_n)}]]
+    } else {
+        set points [list $x_c [expr {min($y_p, $y_n)}] $x_c $y_c]
+    }
+    set y_high [expr {$y_c + $height_v}]
+    for {set leg 0} {$leg < $legs_v} {incr leg} {
+        set up [expr {$leg % 2 == 0}]
+        lappend points $x [expr {$up ? $y_c : $y_high}] $x [expr {$up ? $y_high : $y_c}]
+        if {$leg < $legs_v - 1} {set x [expr {$x + $sign * 1.2}]}
+    }
+    # One pitch more between the serpentines keeps their shield cuts apart
+    set y [expr {$y_high + ($legs_v > 1 ? 5 : 3) * $pitch_m3}]
+    set toward [expr {abs($x - $far) < abs($x - $near) ? -$sign : $sign}]
+    set ends [list $x [expr {$x + $toward * $span}]]
+    set at 0
+    for {set leg 0} {$leg < $legs_h} {incr leg} {
+        set to [expr {1 - $at}]
+        lappend points [lindex $ends $at] $y [lindex $ends $to] $y
+        set at $to
+        set y [expr {$y + 3 * $pitch_m3}]
+    }
+    set step [expr {$at == 0 ? $toward : -$toward}]
+    set x [lindex $ends $at]
+    lappend points $x $y [expr {$x + $step * $part}] $y
+    # Drop points that repeat and merge runs that go on in one direction
+    set merged {}
+    foreach {px py} $points {
+        if {[llength $merged] >= 2} {
+            lassign [lrange $merged end-1 end] bx by
+            if {abs($bx - $px) < 1e-6 && abs($by - $py) < 1e-6} continue
+        }
+        if {[llength $merged] >= 4} {
+            lassign [lrange $merged end-3 end] ax ay bx by
+            if {(abs($ax - $bx) < 1e-6 && abs($bx - $px) < 1e-6) ||
+                (abs($ay - $by) < 1e-6 && abs($by - $py) < 1e-6)} {
+                set merged [lreplace $merged end-1 end $px $py]
+                continue
+            }
+        }
+        lappend merged $px $py
+    }
+    return $merged
+}
+
+# P sits on its trunk line's side of the centre line
+proc pole_offsets {number} {
+    global trunk_tops
+    lassign [dict get $trunk_tops $number] zone slot peel x_p y_p x_n y_n
+    set p_offset [expr {$x_p < $x_n ? 0.5 : -0.5}]
+    return [list P $p_offset N [expr {-$p_offset}]]
+}
+
+proc pole_line {number pole points} {
+    global trunk_tops
+    lassign [dict get $trunk_tops $number] zone slot peel x_p y_p x_n y_n
+    set line [offset_line $points [dict get [pole_offsets $number] $pole]]
+    lset line 0 1 [expr {$pole eq "P" ? $y_p : $y_n}]
+    return $line
+}
+
+# Base lengths of the trees before padding
+proc wire_sums {} {
+    global data_wires
+    set sums [dict create]
+    foreach wire $data_wires {
+        lassign $wire net layer arm x1 y1 x2 y2
+        set add [expr {abs($x2 - $x1) + abs($y2 - $y1)}]
+        dict set sums $net $layer [expr {([dict exists $sums $net $layer] ?
+                                         [dict get $sums $net $layer] : 0.0) + $add}]
+    }
+    return $sums
+}
+set base [wire_sums]
+
+# What each line still lacks of the targets
+proc remainders {number points} {
+    global base target_m2 target_m3
+    set result [dict create]
+    foreach pole {P N} {
+        lassign [line_lengths [pole_line $number $pole $points]] m2 m3
+        set net SW$pole$number
+        dict set result $pole [list [expr {$target_m2 - [dict get $base $net metal2] - $m2}] \
+                                    [expr {$target_m3 - [dict get $base $net metal3] - $m3}]]
+    }
+    return $result
+}
+
+proc worst {result index} {
+    return [expr {min([lindex [dict get $result P] $index], [lindex [dict get $result N] $index])}]
+}
+
+# Targets: the longest net with the shortest padding, plus the slack
+set target_m2 0.0
+set target_m3 0.0
+foreach {number near far legs_v} $columns {
+    set height [expr {$legs_v > 1 ? 1.4 : 0.0}]
+    set points [padding_path $number $height 0 0.0 0.4]
+    foreach pole {P N} {
+        lassign [line_lengths [pole_line $number $pole $points]] m2 m3
+        set net SW$pole$number
+        set target_m2 [expr {max($target_m2, [dict get $base $net metal2] + $m2 + 0.4)}]
+        set target_m3 [expr {max($target_m3, [dict get $base $net metal3] + $m3)}]
+    }
+}
+set target_m2 [expr {$target_m2 + $padding_slack_m2}]
+set target_m3 [expr {$target_m3 + $padding_slack_m3}]
+
+# Sizes: metal3 legs and their width first, then the metal2 serpentine's
+# height, each leaving a little for the lines' own ends.
+set padding [dict create]
+foreach {number near far legs_v} $columns {
+    set height [expr {$legs_v > 1 ? 1.4 : 0.0}]
+    set width [expr {abs($far - $near)}]
+    set widest [expr {$legs_v > 1 ? 1.2 * ($legs_v - 1) : $width - 2.4}]
+    set left [remainders $number [padding_path $number $height 0 0.0 0.0]]
+    set need [expr {[worst $left 1] - 0.2}]
+    set spread [expr {abs([lindex [dict get $left P] 1] - [lindex [dict get $left N] 1])}]
+
+    # The fewest metal3 legs of at least 2.4 um that fit, with a part leg
+    # that leaves room for the lines' own ends
+    set choice {}
+    if {$need + $spread <= $width - 2.0} {
+        set choice [list 0 0.0 [expr {max(0.8, $need)}]]
+    }
+    for {set legs_h 1} {$legs_h <= 60 && $choice eq {}} {incr legs_h} {
+        set limit [expr {$legs_v > 1 ? $widest : $width - 1.9}]
+        set span [expr {min($limit, ($need + (0.6 + $spread) / 2.0) / ($legs_h + 0.5))}]
+        set part [expr {$need - $legs_h * $span}]
+        if {$span < 2.4 || $part < 0.8 || $part + $spread > $span - 0.6} continue
+        set left [remainders $number [padding_path $number $height $legs_h $span $part]]
+        if {[worst $left 0] < 0.6} continue
+        set choice [list $legs_h $span $part]
+    }
+    if {$choice eq {}} {error "no padding fits column $number"}
+    lassign $choice legs_h span part
+    set left [remainders $number [padding_path $number $height $legs_h $span $part]]
+    set height [expr {max($height, $height + ([worst $left 0] - 0.6) / $legs_v)}]
+    dict set padding $number [list $height $legs_h $span $part]
+}
+
+# Draw a line along a centre line. Runs of a shield that would turn back on
+# themselves at a tight inner corner are left out.
+proc draw_line {kind net line points} {
+    global data_vias
+    set index 0
+    foreach a [lrange $line 0 end-1] b [lrange $line 1 end] {
+        lassign $a xa ya
+        lassign $b xb yb
+        lassign [lrange $points [expr {2 * $index}] [expr {2 * $index + 3}]] pa qa pb qb
+        set forward [expr {($xb - $xa) * ($pb - $pa) + ($yb - $ya) * ($qb - $qa)}]
+        incr index
+        if {$forward <= 1e-6} continue
+        if {$kind eq "data"} {
+            if {abs($xa - $xb) < 1e-6} {data2 $net pad $xa $ya $yb} else {data3 $net pad $ya $xa $xb}
+        } elseif {abs($xa - $xb) < 1e-6} {
+            shield2 $xa $ya $yb
+        } else {
+            shield3 $ya $xa $xb
+        }
+    }
+    if {$kind eq "data"} {
+        foreach corner [lrange $line 1 end-1] {lappend data_vias $corner}
+    }
+}
+
+# Each line ends on its own: its last metal3 run goes on by what it lacks
+# of the metal3 target, and it rises by what it lacks of metal2. The two
+# rises keep 0.4 um apart; a line held back that way makes up the rest in a
+# short tail at its port, away from its partner.
+set port_spots [dict create]
+dict for {number sizes} $padding {
+    set points [padding_path $number {*}$sizes]
+    lassign [dict get $trunk_tops $number] zone slot peel x_p y_p x_n y_n
+    foreach offset {1.5 -1.5} {
+        set line [offset_line $points $offset]
+        lset line 0 1 [expr {min($y_p, $y_n) - $pitch_m3}]
+        draw_line shield {} $line $points
+    }
+    set lines [dict create]
+    set reach [dict create]
+    lassign [lrange $points end-3 end] xa ya xb yb
+    set step [expr {$xb > $xa ? 1 : -1}]
+    set left [remainders $number $points]
+    foreach pole {P N} {
+        set line [pole_line $number $pole $points]
+        dict set lines $pole $line
+        lassign [lindex $line end] x y
+        dict set reach $pole [expr {$step * ($x + $step * [lindex [dict get $left $pole] 1])}]
+    }
+    set gap [expr {[dict get $reach P] - [dict get $reach N]}]
+    set tails [dict create P 0.0 N 0.0]
+    if {abs($gap) < 0.4} {
+        set behind [expr {$gap < 0 ? "P" : "N"}]
+        dict set tails $behind [expr {0.4 - abs($gap)}]
+        dict set reach $behind [expr {[dict get $reach $behind] - (0.4 - abs($gap))}]
+    }
+    foreach pole {P N} {
+        set net SW$pole$number
+        set line [dict get $lines $pole]
+        lassign [lindex $line end] x y
+        set x_end [expr {$step * [dict get $reach $pole]}]
+        lassign [dict get $column_of $number] near far
+        if {$x_end < min($near, $far) + 0.2 || $x_end > max($near, $far) - 0.2} {
+            puts [format "padding overflow %s at %.2f" $net $x_end]
+        }
+        lset line end [list $x_end $y]
+        draw_line data $net $line $points
+        lappend data_vias [list $x_end $y]
+        set rise [lindex [dict get $left $pole] 0]
+        data2 $net pad $x_end $y [expr {$y + $rise}]
+        set y [expr {$y + $rise}]
+        set tail [dict get $tails $pole]
+        set layer metal2
+        if {$tail > 0.001} {
+            set away [expr {[dict get $reach $pole] < [dict get $reach [expr {$pole eq "P" ? "N" : "P"}]] ? -$step : $step}]
+            lappend data_vias [list $x_end $y]
+            data3 $net pad $y $x_end [expr {$x_end + $away * $tail}]
+            set x_end [expr {$x_end + $away * $tail}]
+            set layer metal3
+        }
+        dict set port_spots $net [list $x_end $y $layer]
+        if {$rise < 0.399} {puts [format "padding short %s %.3f" $net $rise]}
+    }
+}
+dict for {number sizes} $padding {
+    lassign $sizes height legs_h span part
+    puts [format "padding %-3s height %.2f, %d legs of %.2f and %.2f" $number $height $legs_h $span $part]
+}
+puts [format "padding targets %.2f %.2f" $target_m2 $target_m3]
+
+#-------------------------------------------------------------------------------
 # Zone shields and core straps
 #-------------------------------------------------------------------------------
 
@@ -933,12 +1256,12 @@ foreach item $shields {
     if {$layer eq "metal2"} {lappend verticals [list $x1 $y1 $y2 shield]}
 }
 
-# Two cuts on one line keep 0.45 um apart, and a tie never lands on a strap's
+# Two cuts on one line keep 0.7 um apart, and a tie never lands on a strap's
 # rail via.
 proc near_cut {cuts x y} {
     if {![dict exists $cuts [grid $x]]} {return 0}
     foreach other [dict get $cuts [grid $x]] {
-        if {abs($other - $y) < 0.45} {return 1}
+        if {abs($other - $y) < 0.7} {return 1}
     }
     return 0
 }
@@ -948,6 +1271,7 @@ foreach x $core_straps {
     foreach y $rails {dict lappend strap_cuts [grid $x] $y}
 }
 set tie_cuts [dict create]
+set tie_spots {}
 foreach item $shields {
     lassign $item layer x1 y x2
     if {$layer ne "metal3"} continue
@@ -956,8 +1280,15 @@ foreach item $shields {
         lassign $vertical x ya yb
         if {$x < $x1 - 0.001 || $x > $x2 + 0.001 || $y < $ya - 0.001 || $y > $yb + 0.001} continue
         if {[near_cut $strap_cuts $x $y] || [near_cut $tie_cuts $x $y]} continue
+        set crowded 0
+        foreach spot $tie_spots {
+            lassign $spot xs ys
+            if {abs($xs - $x) < 0.7 && abs($ys - $y) < 0.7} {set crowded 1}
+        }
+        if {$crowded} continue
         via2 $x $y
         dict lappend tie_cuts [grid $x] $y
+        lappend tie_spots [list $x $y]
     }
 }
 foreach item $shields {
@@ -977,11 +1308,10 @@ for {set number 1} {$number <= 10} {incr number} {
     lappend nets SWP$number SWN$number
 }
 
-# Ports at the trunk tops
-dict for {number spot} $trunk_tops {
-    lassign $spot zone slot peel x_p y_p x_n y_n
-    pin SWP$number metal2 $x_p [expr {$y_p - 0.3}]
-    pin SWN$number metal2 $x_n [expr {$y_n - 0.3}]
+# Ports at the ends of the padding
+dict for {net spot} $port_spots {
+    lassign $spot x y layer
+    pin $net $layer $x $y
 }
 #-------------------------------------------------------------------------------
 # Supply pins and output
