@@ -1134,6 +1134,7 @@ proc draw_line {kind net line points} {
 # rises keep 0.4 um apart; a line held back that way makes up the rest in a
 # short tail at its port, away from its partner.
 set port_spots [dict create]
+set last_runs [dict create]
 dict for {number sizes} $padding {
     set points [padding_path $number {*}$sizes]
     lassign [dict get $trunk_tops $number] zone slot peel x_p y_p x_n y_n
@@ -1153,6 +1154,7 @@ dict for {number sizes} $padding {
         lassign [lindex $line end] x y
         dict set reach $pole [expr {$step * ($x + $step * [lindex [dict get $left $pole] 1])}]
     }
+    dict set last_runs $number [expr {max([lindex [dict get $lines P] end 1], [lindex [dict get $lines N] end 1])}]
     set gap [expr {[dict get $reach P] - [dict get $reach N]}]
     set tails [dict create P 0.0 N 0.0]
     if {abs($gap) < 0.4} {
@@ -1188,6 +1190,54 @@ dict for {number sizes} $padding {
         if {$rise < 0.399} {puts [format "padding short %s %.3f" $net $rise]}
     }
 }
+# Trim stubs, trimmed from the capacitance extraction (make array-caps)
+# until the twenty data nets agree. Each stub steps 1.2 um away from its
+# partner on metal3 above the shield of the pair's last run and rises on metal2
+# by the length given.
+set trims [dict create \
+    SWP1   0.0   SWN1  10.6   SWP2   6.7   SWN2  14.7   SWP3  12.9   SWN3   3.5 \
+    SWP4  13.8   SWN4   6.8   SWP5   4.9   SWN5  13.6   SWP6  12.1   SWN6   8.7 \
+    SWP7  14.4   SWN7  11.4   SWP8   1.1   SWN8   8.0   SWP9   3.8   SWN9  16.9 \
+    SWP10  2.7   SWN10  0.6]
+
+# The two steps of a pair keep a pitch apart in height
+set steps [dict create]
+dict for {net stub} $trims {
+    if {$stub < 0.001} continue
+    set number [string range $net 3 end]
+    set y [lindex [dict get $port_spots $net] 1]
+    dict set steps $net [expr {max($y, [dict get $last_runs $number] + 2 * $pitch_m3)}]
+}
+for {set number 1} {$number <= 10} {incr number} {
+    if {![dict exists $steps SWP$number] || ![dict exists $steps SWN$number]} continue
+    set y_p [dict get $steps SWP$number]
+    set y_n [dict get $steps SWN$number]
+    if {abs($y_p - $y_n) < $pitch_m3} {
+        if {$y_p >= $y_n} {
+            dict set steps SWP$number [expr {$y_n + $pitch_m3}]
+        } else {
+            dict set steps SWN$number [expr {$y_p + $pitch_m3}]
+        }
+    }
+}
+
+dict for {net y_step} $steps {
+    lassign [dict get $port_spots $net] x y layer
+    set number [string range $net 3 end]
+    set partner [expr {[string index $net 2] eq "P" ? "SWN" : "SWP"}]$number
+    set away [expr {$x < [lindex [dict get $port_spots $partner] 0] ? -1 : 1}]
+    if {$y_step > $y + 0.001} {
+        if {$layer eq "metal3"} {lappend data_vias [list $x $y]}
+        data2 $net trim $x $y $y_step
+        set layer metal2
+    }
+    set x_stub [expr {$x + $away * 1.2}]
+    if {$layer eq "metal2"} {lappend data_vias [list $x $y_step]}
+    data3 $net trim $y_step $x $x_stub
+    lappend data_vias [list $x_stub $y_step]
+    data2 $net trim $x_stub $y_step [expr {$y_step + [dict get $trims $net]}]
+}
+
 dict for {number sizes} $padding {
     lassign $sizes height legs_h span part
     puts [format "padding %-3s height %.2f, %d legs of %.2f and %.2f" $number $height $legs_h $span $part]
@@ -1321,16 +1371,24 @@ dict for {name x} $strap_x {
     pin $name metal2 $x [expr {$strap_top - 0.3}]
 }
 
+# Tree lengths per layer; trim stubs are listed apart
 foreach net [concat $nets IOUTP IOUTN] {
     foreach layer {metal2 metal3 metal4 metal5} {
         if {![dict exists $lengths $net $layer]} continue
         set total 0.0
         set parts {}
-        dict for {arm value} [dict get $lengths $net $layer] {
+        set trim {}
+        foreach arm {trunk A B pad tree trim} {
+            if {![dict exists $lengths $net $layer $arm]} continue
+            set value [dict get $lengths $net $layer $arm]
+            if {$arm eq "trim"} {
+                set trim [format ", trim %.2f" $value]
+                continue
+            }
             set total [expr {$total + $value}]
             lappend parts "$arm [format %.2f $value]"
         }
-        puts [format "length %-6s %-6s %8.2f um  (%s)" $net $layer $total [join $parts ", "]]
+        puts [format "length %-6s %-6s %8.2f um  (%s)%s" $net $layer $total [join $parts ", "] $trim]
     }
 }
 
