@@ -1364,6 +1364,27 @@ dict for {net spot} $port_spots {
     pin $net $layer $x $y
 }
 #-------------------------------------------------------------------------------
+# Metal5 supply straps
+#-------------------------------------------------------------------------------
+
+# VSS runs over its metal2 strap and VDD beyond the bias straps, on the open
+# side. Each is tied down between the rail cuts and clear of the outputs.
+set strap5_x [dict create VSS 64.5 VDD 71.0]
+set strap5_ties {-9.0 13.0 45.5 77.0}
+dict for {name x} $strap5_x {
+    rect metal5 [expr {$x - 0.8}] $strap_bottom [expr {$x + 0.8}] $strap_top
+    set x_strap [dict get $strap_x $name]
+    foreach y $strap5_ties {
+        via2 $x_strap $y
+        rect metal3 [expr {min($x_strap, $x) - 0.3}] [expr {$y - 0.2}] \
+            [expr {max($x_strap, $x) + 0.3}] [expr {$y + 0.2}]
+        square via3 $x $y 0.32
+        rect metal4 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 1.4}]
+        via4 $x [expr {$y + 1.2}]
+    }
+}
+
+#-------------------------------------------------------------------------------
 # Supply pins and output
 #-------------------------------------------------------------------------------
 
