@@ -1119,7 +1119,7 @@ proc draw_line {kind net line points} {
         set forward [expr {($xb - $xa) * ($pb - $pa) + ($yb - $ya) * ($qb - $qa)}]
         incr index
         if {$forward <= 1e-6} continue
-        if {$kind ne "data" && $forward < 1.0} continue
+        if {$kind ne "data" && abs($xb - $xa) + abs($yb - $ya) < 1.0} continue
         if {$kind eq "data"} {
             if {abs($xa - $xb) < 1e-6} {data2 $net pad $xa $ya $yb} else {data3 $net pad $ya $xa $xb}
         } elseif {abs($xa - $xb) < 1e-6} {
@@ -1393,6 +1393,76 @@ dict for {net spot} $port_spots {
     lassign $spot x y layer
     pin $net $layer $x $y
 }
+#-------------------------------------------------------------------------------
+# Shield check
+#-------------------------------------------------------------------------------
+
+# Every shield piece must reach a rail or a strap. A floating one couples to
+# the data lines beside it as a net of its own and hides in their totals.
+set pieces {}
+foreach item $verticals {
+    lassign $item x y1 y2 kind
+    lappend pieces [list v $x $y1 $y2 [expr {$kind eq "strap"}]]
+}
+foreach item $shields {
+    lassign $item layer x1 y x2
+    if {$layer eq "metal3"} {lappend pieces [list h $y $x1 $x2 0]}
+}
+set parent {}
+for {set i 0} {$i < [llength $pieces]} {incr i} {lappend parent $i}
+
+proc root {i} {
+    global parent
+    while {[lindex $parent $i] != $i} {set i [lindex $parent $i]}
+    return $i
+}
+
+proc unite {a b} {
+    global parent
+    lset parent [root $a] [root $b]
+}
+
+proc touches {piece x y} {
+    lassign $piece kind c a b
+    if {$kind eq "v"} {return [expr {abs($x - $c) < 0.001 && $y > $a - 0.001 && $y < $b + 0.001}]}
+    return [expr {abs($y - $c) < 0.001 && $x > $a - 0.001 && $x < $b + 0.001}]
+}
+
+for {set i 0} {$i < [llength $pieces]} {incr i} {
+    lassign [lindex $pieces $i] kind c a b
+    for {set j [expr {$i + 1}]} {$j < [llength $pieces]} {incr j} {
+        lassign [lindex $pieces $j] kind_j c_j a_j b_j
+        set reach [expr {$kind eq "v" ? 0.2 : 0.3}]
+        if {$kind eq $kind_j && abs($c - $c_j) < $reach + 0.001 && $a < $b_j + 0.001 && $a_j < $b + 0.001} {
+            unite $i $j
+        }
+    }
+}
+foreach spot $tie_spots {
+    set hits {}
+    for {set i 0} {$i < [llength $pieces]} {incr i} {
+        if {[touches [lindex $pieces $i] {*}$spot]} {lappend hits $i}
+    }
+    foreach i [lrange $hits 1 end] {unite [lindex $hits 0] $i}
+}
+set grounded [dict create]
+for {set i 0} {$i < [llength $pieces]} {incr i} {
+    lassign [lindex $pieces $i] kind c a b strap
+    set tied $strap
+    if {$kind eq "v" && [dict exists $strap_cuts [grid $c]]} {
+        foreach y [dict get $strap_cuts [grid $c]] {
+            if {$y > $a && $y < $b} {set tied 1}
+        }
+    }
+    if {$tied} {dict set grounded [root $i] 1}
+}
+for {set i 0} {$i < [llength $pieces]} {incr i} {
+    if {![dict exists $grounded [root $i]]} {
+        lassign [lindex $pieces $i] kind c a b
+        puts [format "floating shield %s %.2f %.2f %.2f" $kind $c $a $b]
+    }
+}
+
 #-------------------------------------------------------------------------------
 # Metal5 supply straps
 #-------------------------------------------------------------------------------
