@@ -243,10 +243,8 @@ property FIXED_BBOX "0 0 [expr {round($cell_width * 200)}] [expr {round($cell_he
 # quad is mirrored about its own centre.
 set quad_width  [expr {2 * $cell_width}]
 set quad_height [expr {2 * $cell_height}]
-set centre_x    [expr {4 * $cell_width}]
 set centre_y    [expr {4 * $cell_height}]
 set ring_left   [expr {-1 * $cell_width}]
-set ring_right  [expr {9 * $cell_width}]
 set ring_bottom [expr {-2 * $cell_height}]
 set ring_top    [expr {10 * $cell_height}]
 
@@ -554,9 +552,9 @@ proc slot_shields {zone slot near} {
     return [list $b $a]
 }
 
-# Order of two lines after a corner: 0 keeps lower to lower, 1 swaps them.
-# A bar reaches a spine travelling left or right; a spine reaches a feeder
-# travelling up or down.
+# Whether a pair's two lines swap order at a corner, where a bar travelling
+# left or right turns into a spine, or a spine travelling up or down turns
+# into a feeder
 proc bar_turn {travel spine} {
     if {$spine eq "through"} {set spine up}
     return [expr {($travel eq "left") == ($spine eq "up") ? 0 : 1}]
@@ -570,8 +568,8 @@ proc spine_turn {travel side} {
 # Taps
 #-------------------------------------------------------------------------------
 
-# A tap is one feeder pair off a spine: its lower line, the side it leaves
-# towards, its kind and the gates of each pole by leaf column.
+# A tap is one feeder pair off a spine, with its lower line, the side it
+# leaves towards, its kind and the gates of each pole by leaf column.
 set taps [dict create]
 
 proc add_gate {number arm key pole x y} {
@@ -591,7 +589,7 @@ proc spine_of {number arm} {
     error "no tree for $number"
 }
 
-# One quad. cells: net number of BL BR TL TR; down: leaf directions.
+# One quad, with the net of each cell (BL BR TL TR) and its leaf direction
 proc quad_taps {qx qy arm cells down} {
     global feeder_up feeder_down gate_y quad_height taps
     lassign [quad_origin $qx $qy] x0 y0
@@ -629,7 +627,6 @@ foreach row {8 -1} arm {A B} {
     foreach column {0 1 2 3 4 5 6 7} number $cells {
         set level [dict get $fill_levels $number]
         if {$row < 0} {set level [expr {2 * $centre_y - $level - $pitch_m3}]}
-        lassign [slot_lines {*}[spine_of $number $arm]] spine
         dict set taps $number $arm fill level $level
         dict set taps $number $arm fill side [expr {$row > 0 ? "right" : "left"}]
         dict set taps $number $arm fill kind fill
@@ -644,8 +641,8 @@ foreach row {8 -1} arm {A B} {
 # Tree geometry
 #-------------------------------------------------------------------------------
 
-# Drawn pieces are collected first. Data wires: {net layer arm x1 y1 x2 y2};
-# shields: {layer x1 y1 x2 y2} along their centre lines.
+# Drawn pieces are collected first, data wires as {net layer arm x1 y1 x2 y2}
+# and shields as {layer x1 y1 x2 y2} along their centre lines.
 set data_wires {}
 set data_vias  {}
 set shields    {}
@@ -832,9 +829,8 @@ foreach {number trunk_zone trunk_slot bar zone_a slot_a zone_b slot_b} $trees {
     }
 }
 
-# Feeder shields. At a corner the outer shield reaches back to the spine's
-# far shield and the inner one starts at the near one; off a through spine
-# both start at the near one.
+# Feeder shields. At a corner the outer one reaches back to the spine's far
+# shield, and off a through spine both start at the near one.
 dict for {number arms} $taps {
     dict for {arm entries} $arms {
         lassign [dict get $entries spine] zone slot direction
@@ -875,14 +871,11 @@ dict for {number arms} $taps {
 # Padding strip
 #-------------------------------------------------------------------------------
 
-# Above the ring each pair turns off its trunk top towards its own column,
-# climbs a metal2 serpentine and then a metal3 serpentine, and rises to its
-# port. Pairs leave the trunk bundles outermost first, so that no run crosses
-# another, and every run keeps its shields.
+# Pairs turn off the trunk bundles into their columns outermost first, so
+# that no run crosses another. Neighbouring columns keep 0.8 um apart, so that
+# their shields never meet.
 #
-# Net number, the column's edge next to the trunk and its far edge, and the
-# legs of its metal2 serpentine. Neighbouring columns keep 0.8 um apart, so
-# that their shields never meet.
+# Net number, column edge next to the trunk, far edge, metal2 serpentine legs
 set columns {
     4   27.0   18.6   7
     3   17.8    9.4   7
@@ -905,9 +898,8 @@ foreach {number near far legs_v} $columns {
 set padding_slack_m2 1.0
 set padding_slack_m3 1.0
 
-# Lines at an offset from a centre line. The points alternate vertical
-# (metal2) and horizontal (metal3) runs, and the offset counts pitches to the
-# left of travel.
+# Line at an offset from a centre line of alternating vertical (metal2) and
+# horizontal (metal3) runs, in pitches to the left of travel
 proc offset_line {points offset} {
     global pitch_m2 pitch_m3
     set levels {}
@@ -1055,7 +1047,7 @@ proc worst {result index} {
     return [expr {min([lindex [dict get $result P] $index], [lindex [dict get $result N] $index])}]
 }
 
-# Targets: the longest net with the shortest padding, plus the slack
+# Targets from the longest net with the shortest padding
 set target_m2 0.0
 set target_m3 0.0
 foreach {number near far legs_v} $columns {
@@ -1071,8 +1063,7 @@ foreach {number near far legs_v} $columns {
 set target_m2 [expr {$target_m2 + $padding_slack_m2}]
 set target_m3 [expr {$target_m3 + $padding_slack_m3}]
 
-# Sizes: metal3 legs and their width first, then the metal2 serpentine's
-# height, each leaving a little for the lines' own ends.
+# Serpentine sizes
 set padding [dict create]
 foreach {number near far legs_v} $columns {
     set height [expr {$legs_v > 1 ? 1.4 : 0.0}]
@@ -1133,10 +1124,10 @@ proc draw_line {kind net line points} {
     }
 }
 
-# Each line ends on its own: its last metal3 run goes on by what it lacks
-# of the metal3 target, and it rises by what it lacks of metal2. The two
-# rises keep 0.4 um apart; a line held back that way makes up the rest in a
-# tail of at least 0.8 um at its port, away from its partner.
+# Each line ends on its own. Its last metal3 run goes on by what it lacks of
+# the metal3 target, and it rises by what it lacks of metal2. A line held back
+# to keep the two rises 0.4 um apart makes up the rest in a tail of at least
+# 0.8 um at its port, away from its partner.
 set port_spots [dict create]
 set last_runs [dict create]
 dict for {number sizes} $padding {
@@ -1321,8 +1312,7 @@ set drawn_vias {}
 foreach spot $data_vias {lappend drawn_vias [point {*}$spot]}
 foreach spot [lsort -unique $drawn_vias] {via2 {*}$spot}
 
-# Shields: every metal3 shield is tied down where it crosses a metal2 shield
-# or a core strap, and metal2 shields drop to every VSS rail they cross.
+# Shield ties and rail cuts
 set rails {}
 for {set row -2} {$row <= 9} {incr row} {
     lappend rails [lindex [cell_point 0 $row 0 $rail_vss] 1]
@@ -1492,7 +1482,7 @@ dict for {name x} $strap_x {
     pin $name metal2 $x [expr {$strap_top - 0.3}]
 }
 
-# Tree lengths per layer; trim stubs are listed apart
+# Tree lengths per layer, with the trim stubs apart
 foreach net [concat $nets IOUTP IOUTN] {
     foreach layer {metal2 metal3 metal4 metal5} {
         if {![dict exists $lengths $net $layer]} continue
