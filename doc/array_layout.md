@@ -6,17 +6,18 @@ The array is drawn by the Magic script `layout/khavo_array.tcl` from the kit's
 device generators. The unit cell is 7.0 by 9.1 um. It holds its own substrate
 tap at one side, the 16/1.6 current source beside it, and the 8/0.35 cascode
 under the lvt 3/0.15 switch pair, which sits in the corner that faces the quad
-centre. VBN, VCN
-and VSS run across every cell on metal1, so a row of cells joins by abutment.
-The dummy cell keeps the source and cascode geometry with every terminal on
-VSS, and the bias rails pass over it unconnected.
+centre. VBN, VCN and VSS run across every cell on metal1, so a row of cells
+joins by abutment. The dummy cell keeps the source and cascode geometry with
+every terminal on VSS, and the bias rails pass over it unconnected.
 
 The core is 8 by 8 cells in sixteen 2 by 2 quads, each quad mirrored about its
 own centre. The thermometer segments take point-symmetric quad pairs, and the
 binary pair takes the top-left and bottom-right corner quads, which lie next
 to the fill-in rows. A dummy ring of one cell surrounds the core and the two
-fill-in rows. The supply straps, IOUTP and IOUTN leave on the right side, and
-the data ports sit at the top, where the latches will be placed.
+fill-in rows. The supply straps, IOUTP and IOUTN leave on the right side, where
+VSS and VDD also run on metal5, so that a second sub-DAC can join on that
+side. The data ports sit at the top of a padding strip above the ring, where
+the latches will be placed.
 
 The placement of the segments is given in the table below, with quads counted
 from the bottom-left quad (0, 0).
@@ -33,50 +34,114 @@ from the bottom-left quad (0, 0).
 | B2, B1, B0 | SWP8 to SWP10, SWN8 to SWN10 | (0, 3) | (3, 0) |
 
 In the second binary quad the B0 place holds XF0B1, whose outputs join VDD on
-metal1. The top fill-in row holds B1, B1, B1, B2, B2, B0, B0, B0 from left to
-right, and the bottom row is its point image.
+metal1. The top fill-in row holds B0, B0, B0, B1, B1, B1, B2, B2 from left to
+right, which puts every binary segment's fill-in cells on the side of its own
+spine, and the bottom row is its point image.
 
-## 2 Trees
+The ports of the array are listed in the table below.
 
-Each data net comes down from its port on its own metal2 trunk to its own
-metal3 split bar, which carries it left and right to metal2 spines beside its
-two quads and, for the binary nets, beside their fill-in cells. A spine meets
-a metal3 feeder that ties the metal2 leaves of one quad or fill-in row. Both
-arms of a net are padded to equal length on each layer, and every arm is
-padded on metal2 to the longest arm by running its outermost spine on. The
-metal3 shortfall of a net against the longest net is a stub at its trunk top.
+| Port | Layer | Place |
+|---|---|---|
+| SWP1 to SWP10, SWN1 to SWN10 | metal2 or metal3 | Top of each padding column |
+| VSS, VDD, VBN, VCN | metal2 | Top of the strap column, x = 64.5 to 69.0 um |
+| IOUTP, IOUTN | metal4 | Right edge, y = 34.5 and 32.5 um |
+
+## 2 Data trees
+
+Every data run carries its segment's SWP and SWN side by side, with a VSS
+shield outside each line. Metal2 runs vertically on a 0.4 um pitch (0.2 um
+lines) and metal3 horizontally on a 0.7 um pitch (0.3 um lines), so every
+line sees its partner on one side and a shield on the other at one spacing,
+and no tree crosses itself. Lines of two segments meet only where one crosses
+the other on the other layer.
+
+Vertical runs use fixed zones beside the quads. A zone starts at a core
+VSS strap and grows towards the quads it feeds, with a shield on every third
+track and a pair on the two tracks between. The script names the zones by
+quad column and side, as listed in the table below.
+
+| Zone | Tracks (x, um) | Carries |
+|---|---|---|
+| c0L | 0 to 4.8 | Binary spines to the first binary quad |
+| c0R, c1L | 14 down to 9.2, 14 up to 18.8 | Spines of quad columns 0 and 1 |
+| ccL, ccR | 28 down to 23.2, 28 up to 32.8 | Eight trunks |
+| c2R, c3L | 42 down to 37.2, 42 up to 46.8 | Spines of quad columns 2 and 3 |
+| c3R | 56 down to 51.2 | Binary spines to the second binary quad, trunks of T5 and T6 |
+
+Each trunk is 59.40 um of metal2 and lands on its segment's bar, a horizontal
+pair that runs to the spines of both arms. The bars sit where they keep
+1.1 um from the metal4 summation lines and clear of the quad node stacks:
+30.6, 35.6, 37.7 and 48.8 um for T1 to T4, 53.8 and 55.9 um for T5 and T6,
+and 67.0 to 73.3 um for T7 and the binary segments (lower line of each pair).
+A spine ends in a feeder pair across its quad, 10.3 and 11.0 um above the
+quad's lower edge, or 7.9 and 8.6 um for the binary cells whose leaves run
+down, and the binary spines go on to feeders in the ring rows next to the
+fill-in cells. Leaves are drawn as wide as their via pads.
+
+Because the bars sit where the summation lines leave room rather than at the
+array centre, the two arms of a segment are not equal. The largest
+differences are 67.9 um of metal2 (SWN9) and 38.4 um of metal3 (SWN6), and
+the length print-out lists each arm. The capacitance-only extraction cannot
+see this skew, so the resistance extraction of the architecture, section 8,
+must include it.
 
 A quad's four OUTP drains join on metal1 bars and metal2 risers, and its four
 OUTN drains on metal2. The sixteen quad nodes merge through two levels of H on
 metal4 (horizontal) and metal5 (vertical). IOUTN's tree is IOUTP's moved by
 3.5 um right and 2 um down, so the two trees never cross on one layer.
 
-## 3 Figures
+## 3 Padding
 
-The figures below come from `make layout` and `make array-caps`.
+The padding sits in a strip above the ring. Each pair turns off its trunk top
+towards its own column, the outermost trunk first, so that no run crosses
+another. In its column it climbs a metal2 serpentine of vertical legs on a
+1.2 um pitch and then a metal3 serpentine of horizontal legs on a 2.1 um
+pitch, both with their shields, and rises to its port. Neighbouring columns
+keep 0.8 um apart, so that their shields never meet. The column of each net
+is set in the script, and the script sizes the serpentines to one metal2 and
+one metal3 target, which the longest net with its own shortest padding sets.
+Each line's last metal3 run and final rise then take up what it still lacks,
+so every net has exactly the same length on each layer.
 
-| Figure | Value |
-|---|---|
-| Dummy ring outline | 70.0 by 109.2 um |
-| Drawn extent with straps, ports and padding | 115.45 by 129.1 um, 14,905 um2 |
-| Every data net, metal2 | 265.02 um (101.16 um per arm, 62.70 um trunk) |
-| Every data net, metal3 | 132.25 um |
-| IOUTP and IOUTN, metal4 and metal5 | 213.75 um and 109.20 um each |
-| Extracted data net capacitance | 72.1 to 86.3 fF |
+Equal lengths leave every net a little apart in capacitance, through its own
+crossings, corners, leaves and nearness to the outputs. A table of stub
+lengths in the script trims these differences. Each stub steps 1.2 um
+sideways on metal3 above the shield of its pair's last run and rises on
+metal2 into free space above the strip. The stubs are set from
+`make array-caps` and must be set again whenever the trees change, although
+the padding itself follows any change of the trees.
 
-The data nets have equal drawn lengths on each layer, but their extracted
-capacitances spread by 14.1 fF against the 1 fF goal of the architecture,
-section 8. Most of each net's capacitance is coupling to other data nets,
-largely from the metal2 padding, which runs beside other spines in the shared
-zones for up to 85 um. The padding must move to places where every net sees
-the same neighbours before the goal can be met.
+## 4 Figures
 
-## 4 Building
+The figures below come from `make layout` and `make array-caps` on commit
+65378fb, except where the run column names another.
+
+| Figure | Value | Run |
+|---|---|---|
+| Dummy ring outline | 70.0 by 109.2 um | `make layout` |
+| Drawn extent | 92.17 by 194.97 um, 17,970 um2 | `make layout` |
+| Drawn extent without the trim stubs | 92.17 by 180.37 um, 16,625 um2 | `make layout`, trim table set to zero |
+| Every data net, metal2 | 197.32 um (59.40 um trunk) | `make layout` |
+| Every data net, metal3 | 138.00 um | `make layout` |
+| Trim stubs | 0 to 18.2 um of metal2, with a 1.2 um metal3 step | `make layout` |
+| IOUTP and IOUTN, metal4 and metal5 | 213.75 um and 109.20 um each | `make layout` |
+| Data net capacitance without the trim stubs | 74.83 to 76.34 fF, 1.51 fF spread | `make array-caps`, trim table set to zero |
+| Data net capacitance | 76.34 to 76.46 fF, 0.12 fF spread | `make array-caps` |
+
+Of each net's 76.4 fF, 31.6 to 32.3 fF is coupling to its partner and 38.0 to
+40.0 fF to VSS, mostly through the shields. Coupling to IOUTP and IOUTN is
+0.3 to 3.5 fF, where feeders and leaves pass the quad outputs, and coupling to
+any other segment's net is at most 0.6 fF.
+
+## 5 Building
 
 `make layout` writes `build/layout/khavo_array.gds` and prints each tree net's
-length per layer. `make array-caps` extracts the array with `signoff extract`
-and prints the total capacitance of the twenty data nets, coupling included.
-The picture `doc/khavo_array.png` is made by `make doc/khavo_array.png`, which
-draws the built GDS with KLayout in batch through `scripts/array_png.py`.
+length per layer, with its trim stub listed apart. The log also reports any
+padding that does not fit its column and any shield that reaches no VSS rail
+or strap, and neither may appear in a committed layout. `make array-caps`
+extracts the array with `signoff extract` and prints the total capacitance of
+the twenty data nets, coupling included. The picture `doc/khavo_array.png` is
+made by `make doc/khavo_array.png`, which draws the built GDS with KLayout in
+batch through `scripts/array_png.py`.
 
 ![Drawn array](khavo_array.png)

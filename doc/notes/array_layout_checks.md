@@ -32,3 +32,22 @@ The same run showed metal2 spacing errors where the OUTN bars were narrower
 than their via pads and where a spine track 0.45 um from a core VSS strap met
 the strap's vias. The bars are now as tall as the pads, and the spine tracks
 start 0.9 um from the strap. The next run passed DRC in both decks and LVS.
+
+## 3 Shielded trees and padding
+
+The first check of the shielded trees failed DRC where a data via's metal2 pad
+on the first track beside a core strap came 0.09 um from the 0.3 um strap. The
+core straps are now 0.2 um wide, like the other shields. Shields are tied to
+VSS by a via wherever a metal3 shield crosses a metal2 one, and cuts on one
+line keep 0.7 um apart, because pads 0.45 to 0.6 um apart leave a notch
+narrower than the metal3 spacing. A bar shield whose every crossing lay next
+to a rail cut was skipped each time and floated, which showed in the
+extraction as a net of its own.
+
+In the padding strip, neighbouring columns first shared their edge shield,
+and their metal3 legs, at unrelated heights, met it from both sides too
+close together. Columns now keep 0.8 um apart. A metal3 leg whose turn shield
+ended 0.36 um from a metal2 serpentine's shield put two cuts too close, so the
+metal3 serpentine starts one pitch above the metal2 one. A line end that had
+to give way to its partner once left a metal3 tail under the minimum area,
+and such tails are now at least 0.8 um long.
