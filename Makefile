@@ -24,10 +24,19 @@ TYPICAL        = ramp sfdr_lf sfdr_nyq
 # Typical whole-DAC simulations
 #-------------------------------------------------------------------------------
 
-all: $(TYPICAL)
+# The three runs take one core each, so they run side by side. Each keeps
+# its output in build/typical/BENCH.log and prints it when it ends.
+all:
+	@$(MAKE) --no-print-directory -j3 $(TYPICAL)
 
 $(TYPICAL): build
-	$(SIGNOFF) sim signoff/khavo.toml $@ --corner tt
+	@mkdir -p $(BUILD)/typical
+	@echo "$@: started at $$(date +%T)"
+	@status=0; \
+	$(SIGNOFF) sim signoff/khavo.toml $@ --corner tt > $(BUILD)/typical/$@.log 2>&1 || status=$$?; \
+	echo "$@: ended at $$(date +%T) with status $$status"; \
+	cat $(BUILD)/typical/$@.log; \
+	exit $$status
 
 #-------------------------------------------------------------------------------
 # Built inputs

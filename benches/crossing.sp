@@ -1,4 +1,4 @@
-crossing: Khavo core, each of the ten segments toggled alone
+crossing: Khavo core, each segment toggled alone after long and short holds
 *==============================================================================
 * crossing.sp  Segment crossing times after the CLK edge
 *==============================================================================
@@ -13,22 +13,26 @@ crossing: Khavo core, each of the ten segments toggled alone
 .include benches/khavo_board.spice
 
 *------------------------------------------------------------------------------
-* Segment bits, mid-scale code 32 with one segment toggled at a time
+* Segment bits, toggled one at a time around mid-scale code 32
 *------------------------------------------------------------------------------
 
 * The register is left out, so each bit is launched at the CLK falling edge
-* and switches the output at the next rising edge. Segment s toggles at
-* edges 20 + 4 (s - 1) and back two periods later.
-VT1 TS1 0 PWL(0 {vdd} 40n {vdd}  40.05n 0 44n 0  44.05n {vdd})
-VT2 TS2 0 PWL(0 {vdd} 48n {vdd}  48.05n 0 52n 0  52.05n {vdd})
-VT3 TS3 0 PWL(0 {vdd} 56n {vdd}  56.05n 0 60n 0  60.05n {vdd})
-VT4 TS4 0 PWL(0 {vdd} 64n {vdd}  64.05n 0 68n 0  68.05n {vdd})
-VT5 TS5 0 PWL(0 0     72n 0      72.05n {vdd} 76n {vdd} 76.05n 0)
-VT6 TS6 0 PWL(0 0     80n 0      80.05n {vdd} 84n {vdd} 84.05n 0)
-VT7 TS7 0 PWL(0 0     88n 0      88.05n {vdd} 92n {vdd} 92.05n 0)
-VB2 BS2 0 PWL(0 0     96n 0      96.05n {vdd} 100n {vdd} 100.05n 0)
-VB1 BS1 0 PWL(0 0     104n 0     104.05n {vdd} 108n {vdd} 108.05n 0)
-VB0 BS0 0 PWL(0 0     112n 0     112.05n {vdd} 116n {vdd} 116.05n 0)
+* and switches the output at the next rising edge. In schedule position k
+* (segments T1 T5 T2 T6 T3 T7 T4 B2 B1 B0) a segment toggles at edges
+* 20 + 4 (k - 1), the next two edges, and nine periods after the third. Its
+* first and last toggles follow a long hold and the middle two a one-period
+* hold, each direction once. Nine periods are past the end of the driver's
+* history, and alternate signs keep the code within 24 to 40.
+VT1 TS1 0 PWL(0 {vdd} 40n  {vdd} 40.05n  0     42n  0     42.05n  {vdd} 44n  {vdd} 44.05n  0     62n  0     62.05n  {vdd})
+VT2 TS2 0 PWL(0 {vdd} 56n  {vdd} 56.05n  0     58n  0     58.05n  {vdd} 60n  {vdd} 60.05n  0     78n  0     78.05n  {vdd})
+VT3 TS3 0 PWL(0 {vdd} 72n  {vdd} 72.05n  0     74n  0     74.05n  {vdd} 76n  {vdd} 76.05n  0     94n  0     94.05n  {vdd})
+VT4 TS4 0 PWL(0 {vdd} 88n  {vdd} 88.05n  0     90n  0     90.05n  {vdd} 92n  {vdd} 92.05n  0     110n 0     110.05n {vdd})
+VT5 TS5 0 PWL(0 0     48n  0     48.05n  {vdd} 50n  {vdd} 50.05n  0     52n  0     52.05n  {vdd} 70n  {vdd} 70.05n  0)
+VT6 TS6 0 PWL(0 0     64n  0     64.05n  {vdd} 66n  {vdd} 66.05n  0     68n  0     68.05n  {vdd} 86n  {vdd} 86.05n  0)
+VT7 TS7 0 PWL(0 0     80n  0     80.05n  {vdd} 82n  {vdd} 82.05n  0     84n  0     84.05n  {vdd} 102n {vdd} 102.05n 0)
+VB2 BS2 0 PWL(0 0     96n  0     96.05n  {vdd} 98n  {vdd} 98.05n  0     100n 0     100.05n {vdd} 118n {vdd} 118.05n 0)
+VB1 BS1 0 PWL(0 0     104n 0     104.05n {vdd} 106n {vdd} 106.05n 0     108n 0     108.05n {vdd} 126n {vdd} 126.05n 0)
+VB0 BS0 0 PWL(0 0     112n 0     112.05n {vdd} 114n {vdd} 114.05n 0     116n 0     116.05n {vdd} 134n {vdd} 134.05n 0)
 
 RT1 TS1 T1 50
 RT2 TS2 T2 50
@@ -49,69 +53,108 @@ CCKL CKL 0 5f
 
 .control
 set num_threads=1
-tran 5p 122n 0 5p uic
+tran 5p 137.1n 0 20p uic
 let output = v(ioutp) - v(ioutn)
 
 *------------------------------------------------------------------------------
 * 50% crossing of each step, from the 50% point of the CLK edge
 *------------------------------------------------------------------------------
 
-let delay_on = vector(10)
-let delay_off = vector(10)
+* Rows of each delay matrix: on and off after a long hold, then on and off
+* after a one-period hold. Columns are segments 1 to 10.
+compose order values 1 5 2 6 3 7 4 8 9 10
+let delays = vector(40)
+let position = 0
+while position lt 10
+  let segment = order[position]
+  let toggle = 0
+  while toggle lt 4
+    let edge_number = 20 + 4 * position + toggle
+    if toggle eq 3
+      let edge_number = 20 + 4 * position + 11
+    end
+    let edge = 1e-9 + 2e-9 * edge_number
+    let next = edge + 2e-9
+    let before_start = edge - 0.2e-9
+    let after_start = next - 0.2e-9
+
+    * Levels start at 1 kV and the crossing at zero, so a failed measure
+    * reads as a large negative delay. The search starts 0.3 ns before the
+    * edge, so a step that comes early shows.
+    let before = 1e3
+    let after = 1e3
+    meas tran before avg output from=$&before_start to=$&edge
+    meas tran after avg output from=$&after_start to=$&next
+    let middle = (before + after) / 2
+    let search = edge - 0.3e-9
+    let crossing = 0
+    meas tran crossing when output=$&middle cross=1 td=$&search
+    let delay_ps = 1e12 * (crossing - edge)
+
+    * Segments 1 to 4 are on at code 32, so their first toggle turns them off.
+    let turning_on = (toggle eq 0) + (toggle eq 2)
+    if segment le 4
+      let turning_on = 1 - turning_on
+    end
+    let history = (toggle eq 1) + (toggle eq 2)
+    let row = 2 * history + 1 - turning_on
+    let delays[10 * row + segment - 1] = delay_ps
+    let toggle = toggle + 1
+  end
+  let position = position + 1
+end
+
+let on_ps = delays[0, 9]
+let off_ps = delays[10, 19]
+let on_short_ps = delays[20, 29]
+let off_short_ps = delays[30, 39]
 let segment = 1
 while segment le 10
-  let first = 41e-9 + 8e-9 * (segment - 1)
-  let second = first + 4e-9
-  let before_start = first - 0.2e-9
-  let after_start = second - 0.2e-9
-  meas tran before avg output from=$&before_start to=$&first
-  meas tran after avg output from=$&after_start to=$&second
-  let middle = (before + after) / 2
-
-  * Searches start 0.3 ns before the edge, so a step that comes early shows.
-  * A search that finds nothing leaves zero, which reads as a large negative delay.
-  let search = first - 0.3e-9
-  let crossing_first = 0
-  meas tran crossing_first when output=$&middle cross=1 td=$&search
-  let search = second - 0.3e-9
-  let crossing_second = 0
-  meas tran crossing_second when output=$&middle cross=1 td=$&search
-  let first_ps = 1e12 * (crossing_first - first)
-  let second_ps = 1e12 * (crossing_second - second)
-
-  * Segments 1 to 4 start on, so their first step turns them off.
-  if segment le 4
-    let delay_off[segment - 1] = first_ps
-    let delay_on[segment - 1] = second_ps
-  else
-    let delay_on[segment - 1] = first_ps
-    let delay_off[segment - 1] = second_ps
-  end
-  let on_ps = delay_on[segment - 1]
-  let off_ps = delay_off[segment - 1]
-  echo segment{$&segment}_on_ps = $&on_ps
-  echo segment{$&segment}_off_ps = $&off_ps
+  let index = segment - 1
+  let value = on_ps[index]
+  echo segment{$&segment}_on_ps = $&value
+  let value = off_ps[index]
+  echo segment{$&segment}_off_ps = $&value
+  let value = on_short_ps[index]
+  echo segment{$&segment}_on_short_ps = $&value
+  let value = off_short_ps[index]
+  echo segment{$&segment}_off_short_ps = $&value
   let segment = segment + 1
 end
 
 *------------------------------------------------------------------------------
-* Spread for each direction, and turn-on against turn-off
+* Spread, turn-on against turn-off, and history
 *------------------------------------------------------------------------------
 
-let spread_on = vecmax(delay_on) - vecmin(delay_on)
-let spread_off = vecmax(delay_off) - vecmin(delay_off)
-let spread_ps = spread_on
-if spread_off gt spread_on
-  let spread_ps = spread_off
+* The spread is the worst of both directions at both histories. Turn-on is
+* compared with turn-off at the same history, and each direction with itself
+* across histories.
+let spreads = vector(4)
+let spreads[0] = vecmax(on_ps) - vecmin(on_ps)
+let spreads[1] = vecmax(off_ps) - vecmin(off_ps)
+let spreads[2] = vecmax(on_short_ps) - vecmin(on_short_ps)
+let spreads[3] = vecmax(off_short_ps) - vecmin(off_short_ps)
+let spread_ps = vecmax(spreads)
+
+let on_off_long = vecmax(abs(on_ps - off_ps))
+let on_off_short = vecmax(abs(on_short_ps - off_short_ps))
+let on_off_ps = on_off_long
+if on_off_short gt on_off_long
+  let on_off_ps = on_off_short
 end
-let on_off_ps = vecmax(abs(delay_on - delay_off))
-let earliest_ps = vecmin(delay_on)
-if vecmin(delay_off) lt earliest_ps
-  let earliest_ps = vecmin(delay_off)
+
+let history_on = vecmax(abs(on_ps - on_short_ps))
+let history_off = vecmax(abs(off_ps - off_short_ps))
+let history_ps = history_on
+if history_off gt history_on
+  let history_ps = history_off
 end
+
+let earliest_ps = vecmin(delays)
 
 echo "spread_ps = $&spread_ps"
 echo "on_off_ps = $&on_off_ps"
+echo "history_ps = $&history_ps"
 echo "earliest_ps = $&earliest_ps"
 .endc
 .end

@@ -18,27 +18,29 @@ ramp: whole Khavo DAC from power-up, every code up and down
 * and 63 to 0 at the hold limit, 0.5 ns after the edge before theirs.
 .include build/stimulus/ramp.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 xtrtol=7
 .save v(ioutp) v(ioutn)
 
 .control
 set num_threads=1
-tran 5p 310n 0 5p uic
+tran 5p 298n 0 20p uic
 let output = v(ioutp) - v(ioutn)
 
 *------------------------------------------------------------------------------
 * Settled codes
 *------------------------------------------------------------------------------
 
-* Slot 24 + i carries ramp step i. Its value is read over the last 0.2 ns
-* before edge 24 + i + 1 + latency, for latencies of 0, 1 and 2 periods.
+* Slot 18 + i carries ramp step i. Its value is read over the last 0.2 ns
+* before edge 18 + i + 1 + latency, for latencies of 0, 1 and 2 periods.
+* Each level starts at 1 kV, so a failed measure shows as a code error.
 let settled = vector(384)
 let i = 0
 while i lt 384
   let step = i % 128
   let latency = floor(i / 128)
-  let stop = 1e-9 + 2e-9 * (24 + step + 1 + latency)
+  let stop = 1e-9 + 2e-9 * (18 + step + 1 + latency)
   let start = stop - 0.2e-9
+  let level = 1e3
   meas tran level avg output from=$&start to=$&stop
   let settled[i] = level
   let i = i + 1
@@ -81,6 +83,7 @@ let polarity = lsb_up[1] / abs(lsb_up[1])
 let fullscale_mv = 1e3 * abs(settled[128 + 63] - settled[128]) / 2
 
 * Slot 12 lies inside the reset pulse, which forces code 32.
+let reset_level = 1e3
 meas tran reset_level avg output from=28.8n to=29n
 let reset_code = (reset_level - settled[128]) / lsb_up[1]
 

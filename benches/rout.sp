@@ -5,6 +5,7 @@
 
 .include ip/khavo_bias.spice
 .include ip/khavo_unit.spice
+.include ip/khavo_latch.spice
 .include benches/khavo_unit_loads.spice
 
 *------------------------------------------------------------------------------
@@ -21,9 +22,19 @@ IREF     vdd   iref 100u
 XBIAS    iref  vbn  vcn  vdd  0                     khavo_bias
 XUNIT    vbn   vcn  swp  swn  outp outn 0           khavo_unit
 
-* driver levels, 0.6 V stands in for the low level
-VSWP     swp   0    {vdd}
-VSWN     swn   0    0.6
+*------------------------------------------------------------------------------
+* Switch driver, latch held with SWP high
+*------------------------------------------------------------------------------
+
+* The driver sets the off gate's real low level (a diode threshold, about
+* 0.79 V at ss_cold). CK is held high, so the slave passes the master's state,
+* and the holding latch gets its state as the starting guess.
+VCK      cks   0    {vdd}
+RCK      cks   ck   50
+VD       ds    0    0
+RD       ds    d    50
+XLATCH   d     ck   swp  swn  vdd  0                khavo_latch
+.nodeset v(xlatch.m)=0 v(xlatch.mb)={vdd} v(xlatch.s)=0 v(xlatch.sb)={vdd}
 
 VOUTP    outp  0    1.5 ac 1
 VOUTN    outn  0    {vdd}
@@ -34,11 +45,15 @@ VOUTN    outn  0    {vdd}
 
 .control
 set num_threads=1
-save i(voutp)
+save i(voutp) v(swp) v(swn)
 
 op
 let icell = -i(voutp)*1e6
+let high_level_v = v(swp)
+let low_level_v = v(swn)
 echo "icell_ua = $&icell"
+echo "high_level_v = $&high_level_v"
+echo "low_level_v = $&low_level_v"
 
 * Small-signal current at 1 kHz, where every capacitance is negligible
 ac lin 1 1k 1k

@@ -1,4 +1,4 @@
-settle: whole Khavo DAC, full-scale step held for 100 ns
+settle: whole Khavo DAC, full-scale steps up and down, each held 100 ns
 *==============================================================================
 * settle.sp  Whole-DAC full-scale step settling
 *==============================================================================
@@ -15,35 +15,69 @@ settle: whole Khavo DAC, full-scale step held for 100 ns
 .include benches/khavo_data.spice
 .include build/stimulus/settle.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 xtrtol=7
 .save v(ioutp) v(ioutn)
 
 .control
 set num_threads=1
-tran 5p 215.5n 0 5p uic
+tran 5p 241.5n 0 20p uic
 let output = v(ioutp) - v(ioutn)
 
 *------------------------------------------------------------------------------
-* Step from code 0 to 63 at edge 57 (115 ns)
+* Steps from code 0 to 63 at edge 20 (41 ns) and back at edge 70 (141 ns)
 *------------------------------------------------------------------------------
 
-* The final value is taken just before the last edge of a 100 ns hold, so a
-* slow tail from the bias shows instead of hiding in the first period.
-let edge = 115e-9
-let last = 215e-9
-meas tran initial avg output from=114.8n to=115n
-meas tran final avg output from=214.8n to=215n
-let lsb = (final - initial) / 63
+* Each final value is taken just before the last edge of its 100 ns hold, so a
+* slow tail from the bias shows instead of hiding in the first period. Levels
+* start at 1 kV, so a failed measure fails every figure.
+let edges = vector(3)
+let edges[0] = 41e-9
+let edges[1] = 141e-9
+let edges[2] = 241e-9
+let finals = vector(2)
+let step = 0
+while step lt 2
+  let stop = edges[step + 1]
+  let start = stop - 0.2e-9
+  let level = 1e3
+  meas tran level avg output from=$&start to=$&stop
+  let finals[step] = level
+  let step = step + 1
+end
+let lsb = abs(finals[0] - finals[1]) / 63
 
-let window = (time gt edge) * (time lt last)
-let outside = abs(output - final) gt abs(lsb) / 2
-let settling_ns = 1e9 * (vecmax(time * window * outside) - edge)
+let settling = vector(2)
+let first_error = vector(2)
+let step = 0
+while step lt 2
+  let edge = edges[step]
+  let last = edges[step + 1]
+  let final = finals[step]
+  let window = (time gt edge) * (time lt last)
+  let outside = abs(output - final) gt lsb / 2
+  let settling[step] = 1e9 * (vecmax(time * window * outside) - edge)
 
-* The first period alone must end inside the band.
-meas tran first_period avg output from=116.8n to=117n
-let first_error_lsb = abs(first_period - final) / abs(lsb)
+  * The first period alone must end inside the band.
+  let stop = edge + 2e-9
+  let start = stop - 0.2e-9
+  let first_period = 1e3
+  meas tran first_period avg output from=$&start to=$&stop
+  let first_error[step] = abs(first_period - final) / lsb
+  let step = step + 1
+end
 
+let settling_up_ns = settling[0]
+let settling_down_ns = settling[1]
+let settling_ns = vecmax(settling)
+let first_error_up_lsb = first_error[0]
+let first_error_down_lsb = first_error[1]
+let first_error_lsb = vecmax(first_error)
+
+echo "settling_up_ns = $&settling_up_ns"
+echo "settling_down_ns = $&settling_down_ns"
 echo "settling_ns = $&settling_ns"
+echo "first_error_up_lsb = $&first_error_up_lsb"
+echo "first_error_down_lsb = $&first_error_down_lsb"
 echo "first_error_lsb = $&first_error_lsb"
 .endc
 .end

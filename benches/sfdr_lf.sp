@@ -15,16 +15,16 @@ sfdr_lf: whole Khavo DAC, full-scale tone at 5/128 fs
 .include benches/khavo_data.spice
 .include build/stimulus/sfdr_lf.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 xtrtol=7
 .save v(ioutp) v(ioutn)
 
 .control
 set num_threads=1
-tran 5p 340n 0 5p uic
+tran 5p 298n 0 20p uic
 let output = v(ioutp) - v(ioutn)
 
-* The record's 128 periods start at edge 41, where tone index 0 reaches the
-* output; scripts/sfdr.tcl reads it from 83 ns.
+* The record's 128 periods start at edge 20, where tone index 0 reaches the
+* output; scripts/sfdr.tcl reads it from 41 ns.
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr_lf.txt output

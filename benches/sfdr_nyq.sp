@@ -15,23 +15,25 @@ sfdr_nyq: whole Khavo DAC, full-scale tone at 61/128 fs
 .include benches/khavo_data.spice
 .include build/stimulus/sfdr_nyq.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 xtrtol=7
 .save v(ioutp) v(ioutn) v(vdd) i(vdd)
 
 .control
 set num_threads=1
-tran 5p 340n 0 5p uic
+tran 5p 298n 0 20p uic
 let output = v(ioutp) - v(ioutn)
 
-* The record's 128 periods start at edge 41, where tone index 0 reaches the
-* output; scripts/sfdr.tcl reads it from 83 ns.
+* The record's 128 periods start at edge 20, where tone index 0 reaches the
+* output; scripts/sfdr.tcl reads it from 41 ns.
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr_nyq.txt output
 
 * Supply power over the record, reference and far-end load included
+* A failed measure keeps its old value, so power starts at a failing 1 W.
+let power = 1
 let supply_power = -v(vdd) * i(vdd)
-meas tran power avg supply_power from=83n to=339n
+meas tran power avg supply_power from=41n to=297n
 let power_mw = 1e3 * power
 echo "power_mw = $&power_mw"
 .endc

@@ -36,7 +36,7 @@ proc tone_code {k n} {
 # Each entry is {slot code launch}, launch being the time of the data edge
 # before or after the slot's capturing edge.
 proc ramp_sequence {} {
-    set start 24
+    set start 18
     set sequence {}
     for {set code 0} {$code < 64} {incr code} {
         set slot [expr {$start + $code}]
@@ -51,22 +51,25 @@ proc ramp_sequence {} {
     return $sequence
 }
 
-# Sixteen warm-up periods, then 128 measured ones that start at tone index 0.
+# The tone starts at the first edge out of reset with four warm-up periods,
+# the end of the tone's last cycle, so the 128 measured periods that follow
+# start at tone index 0 in periodic steady state.
 proc tone_sequence {k} {
-    set start 24
+    set start 15
+    set warmup 4
     set sequence {}
-    for {set i 0} {$i < 145} {incr i} {
+    for {set i 0} {$i < $warmup + 128} {incr i} {
         set slot [expr {$start + $i}]
-        set code [tone_code $k [expr {($i - 16) % 128}]]
+        set code [tone_code $k [expr {($i - $warmup) % 128}]]
         lappend sequence [list $slot $code [expr {[edge_time $slot] - $::setup}]]
     }
     return $sequence
 }
 
-# Code 0 held for 40 periods, then 63 held for 50 periods (100 ns).
+# Code 0 from reset, then 63 and 0 again, each held for 50 periods (100 ns).
 proc settle_sequence {} {
     set sequence {}
-    foreach {slot code} {16 0 56 63} {
+    foreach {slot code} {19 63 69 0} {
         lappend sequence [list $slot $code [expr {[edge_time $slot] - $::setup}]]
     }
     return $sequence
