@@ -55,18 +55,20 @@ RFARN IOUTN VDD 50
 *------------------------------------------------------------------------------
 
 * Each bit is launched at the CLK falling edge and switches the output at the
-* next rising edge. Segment s leaves code 32 at edge 20 + 3 (s - 1) and
-* returns at the next edge, and one quiet period follows.
-VD1   DS1  0 PWL(0 {vdd} 40n {vdd} 40.05n 0     42n 0     42.05n {vdd})
-VD2   DS2  0 PWL(0 {vdd} 46n {vdd} 46.05n 0     48n 0     48.05n {vdd})
-VD3   DS3  0 PWL(0 {vdd} 52n {vdd} 52.05n 0     54n 0     54.05n {vdd})
-VD4   DS4  0 PWL(0 {vdd} 58n {vdd} 58.05n 0     60n 0     60.05n {vdd})
-VD5   DS5  0 PWL(0 0     64n 0     64.05n {vdd} 66n {vdd} 66.05n 0)
-VD6   DS6  0 PWL(0 0     70n 0     70.05n {vdd} 72n {vdd} 72.05n 0)
-VD7   DS7  0 PWL(0 0     76n 0     76.05n {vdd} 78n {vdd} 78.05n 0)
-VD8   DS8  0 PWL(0 0     82n 0     82.05n {vdd} 84n {vdd} 84.05n 0)
-VD9   DS9  0 PWL(0 0     88n 0     88.05n {vdd} 90n {vdd} 90.05n 0)
-VD10  DS10 0 PWL(0 0     94n 0     94.05n {vdd} 96n {vdd} 96.05n 0)
+* next rising edge. The segments leave code 32 in the order T1 T5 T2 T6 T3 T7
+* T4 B2 B1 B0, segment k of that order at edge 20 + k, and return in reverse
+* order from edge 37, so both toggles of every segment follow a hold of at
+* least eight periods and see the same state of the other segments.
+VD1  DS1  0 PWL(0      {vdd} 40n    {vdd} 40.05n 0     92n    0     92.05n {vdd})
+VD2  DS2  0 PWL(0      {vdd} 44n    {vdd} 44.05n 0     88n    0     88.05n {vdd})
+VD3  DS3  0 PWL(0      {vdd} 48n    {vdd} 48.05n 0     84n    0     84.05n {vdd})
+VD4  DS4  0 PWL(0      {vdd} 52n    {vdd} 52.05n 0     80n    0     80.05n {vdd})
+VD5  DS5  0 PWL(0      0     42n    0     42.05n {vdd} 90n    {vdd} 90.05n 0)
+VD6  DS6  0 PWL(0      0     46n    0     46.05n {vdd} 86n    {vdd} 86.05n 0)
+VD7  DS7  0 PWL(0      0     50n    0     50.05n {vdd} 82n    {vdd} 82.05n 0)
+VD8  DS8  0 PWL(0      0     54n    0     54.05n {vdd} 78n    {vdd} 78.05n 0)
+VD9  DS9  0 PWL(0      0     56n    0     56.05n {vdd} 76n    {vdd} 76.05n 0)
+VD10 DS10 0 PWL(0      0     58n    0     58.05n {vdd} 74n    {vdd} 74.05n 0)
 
 RD1   DS1  D1  50
 RD2   DS2  D2  50
@@ -84,7 +86,7 @@ RD10  DS10 D10 50
 
 .control
 set num_threads=1
-tran 5p 99.1n 0 20p uic
+tran 5p 95.1n 0 10p uic
 let output = v(ioutp) - v(ioutn)
 
 *------------------------------------------------------------------------------
@@ -93,19 +95,22 @@ let output = v(ioutp) - v(ioutn)
 
 let delay_on = vector(10)
 let delay_off = vector(10)
-let segment = 1
-while segment le 10
-  let away = 41e-9 + 6e-9 * (segment - 1)
-  let back = away + 2e-9
+compose order values 1 5 2 6 3 7 4 8 9 10
+let position = 0
+while position lt 10
+  let segment = order[position]
+  let away = 1e-9 + 2e-9 * (20 + position)
+  let back = 1e-9 + 2e-9 * (46 - position)
   let before_start = away - 0.2e-9
-  let after_start = back - 0.2e-9
+  let after_start = away + 1.8e-9
+  let after_stop = away + 2e-9
 
   * Levels start at 1 kV and crossings at zero, so a failed measure reads as
   * a large negative delay. Searches start 0.3 ns before the edge.
   let before = 1e3
   let after = 1e3
   meas tran before avg output from=$&before_start to=$&away
-  meas tran after avg output from=$&after_start to=$&back
+  meas tran after avg output from=$&after_start to=$&after_stop
   let middle = (before + after) / 2
   let search = away - 0.3e-9
   let crossing_away = 0
@@ -128,7 +133,7 @@ while segment le 10
   let off_ps = delay_off[segment - 1]
   echo segment{$&segment}_on_ps = $&on_ps
   echo segment{$&segment}_off_ps = $&off_ps
-  let segment = segment + 1
+  let position = position + 1
 end
 
 *------------------------------------------------------------------------------

@@ -17,22 +17,23 @@ crossing: Khavo core, each segment toggled alone after long and short holds
 *------------------------------------------------------------------------------
 
 * The register is left out, so each bit is launched at the CLK falling edge
-* and switches the output at the next rising edge. In schedule position k
-* (segments T1 T5 T2 T6 T3 T7 T4 B2 B1 B0) a segment toggles at edges
-* 20 + 4 (k - 1), the next two edges, and nine periods after the third. Its
-* first and last toggles follow a long hold and the middle two a one-period
-* hold, each direction once. Nine periods are past the end of the driver's
-* history, and alternate signs keep the code within 24 to 40.
-VT1 TS1 0 PWL(0 {vdd} 40n  {vdd} 40.05n  0     42n  0     42.05n  {vdd} 44n  {vdd} 44.05n  0     62n  0     62.05n  {vdd})
-VT2 TS2 0 PWL(0 {vdd} 56n  {vdd} 56.05n  0     58n  0     58.05n  {vdd} 60n  {vdd} 60.05n  0     78n  0     78.05n  {vdd})
-VT3 TS3 0 PWL(0 {vdd} 72n  {vdd} 72.05n  0     74n  0     74.05n  {vdd} 76n  {vdd} 76.05n  0     94n  0     94.05n  {vdd})
-VT4 TS4 0 PWL(0 {vdd} 88n  {vdd} 88.05n  0     90n  0     90.05n  {vdd} 92n  {vdd} 92.05n  0     110n 0     110.05n {vdd})
-VT5 TS5 0 PWL(0 0     48n  0     48.05n  {vdd} 50n  {vdd} 50.05n  0     52n  0     52.05n  {vdd} 70n  {vdd} 70.05n  0)
-VT6 TS6 0 PWL(0 0     64n  0     64.05n  {vdd} 66n  {vdd} 66.05n  0     68n  0     68.05n  {vdd} 86n  {vdd} 86.05n  0)
-VT7 TS7 0 PWL(0 0     80n  0     80.05n  {vdd} 82n  {vdd} 82.05n  0     84n  0     84.05n  {vdd} 102n {vdd} 102.05n 0)
-VB2 BS2 0 PWL(0 0     96n  0     96.05n  {vdd} 98n  {vdd} 98.05n  0     100n 0     100.05n {vdd} 118n {vdd} 118.05n 0)
-VB1 BS1 0 PWL(0 0     104n 0     104.05n {vdd} 106n {vdd} 106.05n 0     108n 0     108.05n {vdd} 126n {vdd} 126.05n 0)
-VB0 BS0 0 PWL(0 0     112n 0     112.05n {vdd} 114n {vdd} 114.05n 0     116n 0     116.05n {vdd} 134n {vdd} 134.05n 0)
+* and switches the output at the next rising edge. The segments toggle in the
+* order T1 T5 T2 T6 T3 T7 T4 B2 B1 B0, segment k of that order at edges
+* 20 + 3 k to 22 + 3 k, and back in reverse order from edge 57, so each one is
+* held at least eight periods before its last toggle. Its first and last
+* toggles follow a long hold, the middle two a one-period hold, each direction
+* once, and all four see the same state of the other segments, so the code
+* stays within 24 to 32.
+VT1 TS1 0 PWL(0       {vdd} 40n     {vdd} 40.05n  0     42n     0     42.05n  {vdd} 44n     {vdd} 44.05n  0     132n    0     132.05n {vdd})
+VT2 TS2 0 PWL(0       {vdd} 52n     {vdd} 52.05n  0     54n     0     54.05n  {vdd} 56n     {vdd} 56.05n  0     128n    0     128.05n {vdd})
+VT3 TS3 0 PWL(0       {vdd} 64n     {vdd} 64.05n  0     66n     0     66.05n  {vdd} 68n     {vdd} 68.05n  0     124n    0     124.05n {vdd})
+VT4 TS4 0 PWL(0       {vdd} 76n     {vdd} 76.05n  0     78n     0     78.05n  {vdd} 80n     {vdd} 80.05n  0     120n    0     120.05n {vdd})
+VT5 TS5 0 PWL(0       0     46n     0     46.05n  {vdd} 48n     {vdd} 48.05n  0     50n     0     50.05n  {vdd} 130n    {vdd} 130.05n 0)
+VT6 TS6 0 PWL(0       0     58n     0     58.05n  {vdd} 60n     {vdd} 60.05n  0     62n     0     62.05n  {vdd} 126n    {vdd} 126.05n 0)
+VT7 TS7 0 PWL(0       0     70n     0     70.05n  {vdd} 72n     {vdd} 72.05n  0     74n     0     74.05n  {vdd} 122n    {vdd} 122.05n 0)
+VB2 BS2 0 PWL(0       0     82n     0     82.05n  {vdd} 84n     {vdd} 84.05n  0     86n     0     86.05n  {vdd} 118n    {vdd} 118.05n 0)
+VB1 BS1 0 PWL(0       0     88n     0     88.05n  {vdd} 90n     {vdd} 90.05n  0     92n     0     92.05n  {vdd} 116n    {vdd} 116.05n 0)
+VB0 BS0 0 PWL(0       0     94n     0     94.05n  {vdd} 96n     {vdd} 96.05n  0     98n     0     98.05n  {vdd} 114n    {vdd} 114.05n 0)
 
 RT1 TS1 T1 50
 RT2 TS2 T2 50
@@ -53,7 +54,7 @@ CCKL CKL 0 5f
 
 .control
 set num_threads=1
-tran 5p 137.1n 0 20p uic
+tran 5p 135.1n 0 10p uic
 let output = v(ioutp) - v(ioutn)
 
 *------------------------------------------------------------------------------
@@ -69,9 +70,9 @@ while position lt 10
   let segment = order[position]
   let toggle = 0
   while toggle lt 4
-    let edge_number = 20 + 4 * position + toggle
+    let edge_number = 20 + 3 * position + toggle
     if toggle eq 3
-      let edge_number = 20 + 4 * position + 11
+      let edge_number = 66 - position
     end
     let edge = 1e-9 + 2e-9 * edge_number
     let next = edge + 2e-9

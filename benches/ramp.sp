@@ -23,7 +23,7 @@ ramp: whole Khavo DAC from power-up, every code up and down
 
 .control
 set num_threads=1
-tran 5p 298n 0 20p uic
+tran 5p 298n 0 50p uic
 let output = v(ioutp) - v(ioutn)
 
 *------------------------------------------------------------------------------

@@ -54,8 +54,17 @@ while step lt 2
   let last = edges[step + 1]
   let final = finals[step]
   let window = (time gt edge) * (time lt last)
-  let outside = abs(output - final) gt lsb / 2
-  let settling[step] = 1e9 * (vecmax(time * window * outside) - edge)
+  let excess = abs(output - final) - lsb / 2
+  let last_outside = vecmax(time * window * (excess gt 0))
+
+  * The exit is interpolated between the last time point outside the band and
+  * the next, so the figure does not depend on the step. The search starts
+  * 1 ps early because the time is passed as text with six decimals. An exit
+  * that is not found reads as the whole hold.
+  let search = last_outside - 1e-12
+  let exit = last
+  meas tran exit when excess=0 fall=1 td=$&search
+  let settling[step] = 1e9 * (exit - edge)
 
   * The first period alone must end inside the band.
   let stop = edge + 2e-9

@@ -20,7 +20,7 @@ sfdr_lf: whole Khavo DAC, full-scale tone at 5/128 fs
 
 .control
 set num_threads=1
-tran 5p 298n 0 20p uic
+tran 5p 298n 0 50p uic
 let output = v(ioutp) - v(ioutn)
 
 * The record's 128 periods start at edge 20, where tone index 0 reaches the

@@ -182,3 +182,53 @@ The second review added four cases, listed in the table below.
        n + 1, and v(IOUTP) - v(IOUTN) rises with code. The model is to run
        the same short sequence.
      - ``ramp`` rows ``latency`` and ``polarity``. Model check pending.
+
+4 Review of the first circuit
+=============================
+
+The review of the first circuit raised the bench cases listed in the table
+below. The other findings of that review (full scale at a crossed resistor
+corner and the headroom note's off-switch reasoning) belong to the bias and
+the notes, and are not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - Every segment's first toggle after a long hold came about 0.8 ps
+       after its second, whichever the direction, so the turn-on against
+       turn-off figure measured history.
+     - Minor
+     - Each segment toggles both ways after a long hold and after a
+       one-period hold, with the other segments in the same state for all
+       four toggles. Turn-on is compared with turn-off at the same
+       history, and the history difference is printed apart.
+     - ``crossing`` rows ``turn_on_off``, ``crossing_spread`` and
+       ``no_early_step``, and its figure ``history_ps``.
+   * - C3
+     - Settling was measured from code 0 to 63 only.
+     - Minor
+     - The step is taken both ways, each held 100 ns, and both settling
+       rows take the worse direction.
+     - ``settle`` rows ``settling`` and ``settle_first_period``.
+   * - C4
+     - The output resistance bench held the off gate at 0.6 V, where the
+       driver's low level is about 0.79 V at ss_cold.
+     - Minor
+     - The switch gates are driven by a held ``khavo_latch``, and the
+       bench prints both levels.
+     - ``rout`` row ``rout``.
+   * - C6
+     - The whole run took 272 to 333 CPU minutes against 180 budgeted.
+     - Serious
+     - trtol is restored under XSPICE, the step cap and warm-up are
+       shortened, the crossing bench is rescheduled and the linearity deck
+       drops the clock tree, buffers and logic.
+     - The design note Bench CPU time, per bench. The whole CI's CPU time
+       is taken from one full run.

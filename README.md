@@ -107,7 +107,7 @@ The tools are ngspice 45 with d_cosim, Icarus Verilog, Tcl and the SKY130 kit
 under `$PDK_ROOT`.
 
 ```
-make          # typical whole-DAC simulations: ramp, sfdr_lf, sfdr_nyq
+make          # typical whole-DAC simulations side by side: ramp, sfdr_lf, sfdr_nyq
 make test     # SFDR script tests, then signoff run on every configuration
 ```
 
