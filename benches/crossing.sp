@@ -61,8 +61,8 @@ let output = v(ioutp) - v(ioutn)
 * 50% crossing of each step, from the 50% point of the CLK edge
 *------------------------------------------------------------------------------
 
-* Rows of each delay matrix: on and off after a long hold, then on and off
-* after a one-period hold. Columns are segments 1 to 10.
+* The delays are kept as four rows of ten segments: on and off after a long
+* hold, then on and off after a one-period hold.
 compose order values 1 5 2 6 3 7 4 8 9 10
 let delays = vector(40)
 let position = 0

@@ -113,9 +113,10 @@ The findings of the first review are listed in the table below.
    * - Minor
      - Default reltol of 1e-3 allows about 1.6 mV of error.
      - Minor
-     - Every bench runs with reltol 1e-4 and a 5 ps step. The check at
-       1e-5 is not run yet.
-     - Pending.
+     - Every bench runs with reltol 1e-4, and each transient's maximum
+       step was chosen against runs at reltol 1e-5. The tone at 61/128 fs
+       with the chosen settings moved by 0.02 dB at reltol 1e-5.
+     - Design note Transient step and tolerance.
    * - Minor
      - Power was taken on the quietest tone.
      - Minor

@@ -51,9 +51,9 @@ proc ramp_sequence {} {
     return $sequence
 }
 
-# The tone starts at the first edge out of reset with four warm-up periods,
-# the end of the tone's last cycle, so the 128 measured periods that follow
-# start at tone index 0 in periodic steady state.
+# The tone starts at the first edge out of reset with its last four codes as
+# warm-up, so the 128 measured periods that follow start at tone index 0 in
+# periodic steady state.
 proc tone_sequence {k} {
     set start 15
     set warmup 4

@@ -1,23 +1,84 @@
 # Bench CPU time
 
-The table below gives the CPU time of each bench run in one `signoff run
-signoff/khavo.toml` on 8 cores, with eight ngspice runs sharing the machine,
-the KLU solver, reltol 1e-4 and a 5 ps maximum step in every transient. The
-times are read from each run folder's first and last write, so they include
-the model loading.
+## 1 Settings
 
-| Bench | Simulated span | Runs | CPU time each |
-|---|---|---|---|
-| `ramp` | 310 ns | 3 corners | 19 min |
-| `sfdr_lf` | 340 ns | 3 corners | 20.5 min |
-| `sfdr_nyq` | 340 ns | 3 corners | 18.5 to 21 min |
-| `settle` | 215.5 ns | ss_cold | 10 min |
-| `crossing` | 122 ns | 3 corners | 6 to 6.5 min |
-| `linearity` | 64 operating points | 60 samples | 1 to 1.5 min |
-| `rout` | one operating point and one AC point | 3 corners | 1 s |
+Every transient runs on one thread with the KLU solver and reltol 1e-4,
+saving only the nodes that its figures need. ngspice cuts trtol from 7 to 1
+whenever XSPICE devices are present, so every deck with the d_cosim logic
+sets `xtrtol=7`. The maximum step of each bench was chosen against a
+reference run at reltol 1e-5 with a 5 ps step (see the design note Transient
+step and tolerance). The table below gives the settings.
 
-The whole run took 37.5 minutes of wall time and 272 CPU minutes. On a
-machine with 2 cores it would take about 2.3 hours, over the 120-minute CI
-limit, so the transients must get shorter before the project moves to one.
-Before the KLU solver was set, the crossing bench took 9.2 min at tt alone on
-the machine, against 7.0 min with KLU.
+| Bench | Logic | xtrtol | Maximum step | Simulated span |
+|---|---|---|---|---|
+| `ramp` | d_cosim | 7 | 50 ps | 298 ns |
+| `sfdr_lf` | d_cosim | 7 | 50 ps | 298 ns |
+| `sfdr_nyq` | d_cosim | 7 | 50 ps | 298 ns |
+| `settle` | d_cosim | 7 | 20 ps | 241.5 ns |
+| `crossing` | none | not needed | 10 ps | 135.1 ns |
+| array `crossing` | none | not needed | 10 ps | 95.1 ns |
+| `linearity` | none | not used | operating points | 64 codes |
+| `rout` | none | not used | operating point and AC | one point |
+
+## 2 Warm-up
+
+The supply ramps from zero in 1 ns, the reset pulse is released at 30.4 ns,
+and the first edge out of reset is edge 15 (31 ns). The tones start there
+with four warm-up periods and record exactly 128 periods from edge 20
+(41 ns to 297 ns). The ramp holds code 0 from edge 15 and starts its codes
+at edge 18, so its first settled code is read just before 41 ns. The
+settling steps come at 41 ns and 141 ns.
+
+The bias was checked in the reference runs of `ramp` and `sfdr_nyq` at tt
+(reltol 1e-5, 5 ps step, schematic) by averaging VBN, VCN and the output
+common mode, (v(IOUTP) + v(IOUTN)) / 2, over single periods. Between 39 and
+41 ns VBN lay 16 uV above its value at 297 ns and the common mode 7 uV below
+it, so the total cell current was within 0.012% of its final value. The
+0.05% point falls near 35 ns, as on the start-up bench.
+
+Note that this tail still reaches the ramp. Its code error at tt reads
+0.0020 LSB (full scale 162.18 mV), against 0.0001 LSB (162.17 mV) with the
+ramp started at edge 24 as before, both at reltol 1e-4 with a 20 ps step.
+The figure is still far inside its 0.5 LSB row, and it will shrink with a
+faster bias.
+
+## 3 CPU time per run
+
+The table below gives the CPU time of single runs on the schematic, at tt
+unless a corner is named, taken with `/usr/bin/time` around `signoff sim`,
+so the model loading is included. The new settings ran three runs of this
+work at a time on the 8 cores, beside up to three ngspice runs of other work
+(load average 3 to 6). Under that load two runs of the same deck can differ
+by about a third (two `settle` runs at tt took 175 s and 238 s). The earlier
+figures come from the first whole `signoff run` (eight runs sharing the
+machine, times read from the run folders), from the review's `sfdr_nyq`
+comparison at tt (three runs sharing), and from the crossing and linearity
+notes at tt.
+
+| Bench | Earlier settings | CPU earlier | New settings | CPU new |
+|---|---|---|---|---|
+| `ramp` | 310 ns, 5 ps | 19 min | 298 ns, xtrtol 7, 50 ps | 4.9 min (293 s) |
+| `sfdr_lf` | 340 ns, 5 ps | 20.5 min | 298 ns, xtrtol 7, 50 ps | 4.8 min (289 s) |
+| `sfdr_nyq` | 340 ns, 5 ps | 12.5 min (747 s) | 298 ns, xtrtol 7, 50 ps | 4.5 min (270 s) |
+| `settle` | 215.5 ns, one step, 5 ps | 10 min at ss_cold | 241.5 ns, both steps, xtrtol 7, 20 ps | 3.7 min at ss_cold (222 s) |
+| `crossing` | 122 ns, 20 toggles, 5 ps | 7.0 min | 135.1 ns, 40 toggles, 10 ps | 1.8 min (106 s), 2.7 min at ss_cold |
+| array `crossing` | not built | | 95.1 ns, 20 toggles, 10 ps | 1.4 min (87 s), 1.8 min at ss_cold, 1.6 min at ff_hot |
+| `linearity`, one sample | whole core | 1.75 min (105 s) | bias, array, termination, latches | 0.9 min (55 s) |
+| `rout` | 0.6 V off gate | 1 s | held latch as driver | 1 s |
+
+`make` runs `ramp`, `sfdr_lf` and `sfdr_nyq` at tt side by side, one core
+each, and each prints a line when it starts and when it ends. With the
+settings above it took 5.5 minutes of wall time and 16.3 CPU minutes for
+the three, with no other run of this work on the machine (load average
+about 3). Run one after another with the earlier settings it took over half
+an hour.
+
+## 4 Open
+
+The linearity sample stays near 0.9 minutes against the 0.4 minutes
+budgeted, because `reset` parses the kit's models again for every code (see
+the design note Linearity from operating points). The settling run takes
+3.7 minutes at ss_cold against 3, because both steps are held 100 ns so
+that a slow bias tail shows. The long transients sit just under 5 minutes
+on the schematic, and the drawn array will add about 20% in devices. The
+whole CI's CPU time is taken from one full run and is not given here.
