@@ -86,6 +86,8 @@ RD10  DS10 D10 50
 
 .control
 set num_threads=1
+
+* A 20 ps step moves single crossings by up to 1.3 ps, so the step is 10 ps.
 tran 5p 95.1n 0 10p uic
 let output = v(ioutp) - v(ioutn)
 

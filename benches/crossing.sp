@@ -54,6 +54,8 @@ CCKL CKL 0 5f
 
 .control
 set num_threads=1
+
+* A 20 ps step moves single crossings by up to 1.3 ps, so the step is 10 ps.
 tran 5p 135.1n 0 10p uic
 let output = v(ioutp) - v(ioutn)
 

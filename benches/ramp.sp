@@ -18,6 +18,8 @@ ramp: whole Khavo DAC from power-up, every code up and down
 * and 63 to 0 at the hold limit, 0.5 ns after the edge before theirs.
 .include build/stimulus/ramp.spice
 
+* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol puts
+* it back to 7.
 .options reltol=1e-4 xtrtol=7
 .save v(ioutp) v(ioutn)
 

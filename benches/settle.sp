@@ -15,11 +15,15 @@ settle: whole Khavo DAC, full-scale steps up and down, each held 100 ns
 .include benches/khavo_data.spice
 .include build/stimulus/settle.spice
 
+* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol puts
+* it back to 7.
 .options reltol=1e-4 xtrtol=7
 .save v(ioutp) v(ioutn)
 
 .control
 set num_threads=1
+
+* A 50 ps step moves the band exit by over 100 ps, so the step stays at 20 ps.
 tran 5p 241.5n 0 20p uic
 let output = v(ioutp) - v(ioutn)
 

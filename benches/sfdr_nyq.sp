@@ -15,6 +15,8 @@ sfdr_nyq: whole Khavo DAC, full-scale tone at 61/128 fs
 .include benches/khavo_data.spice
 .include build/stimulus/sfdr_nyq.spice
 
+* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol puts
+* it back to 7.
 .options reltol=1e-4 xtrtol=7
 .save v(ioutp) v(ioutn) v(vdd) i(vdd)
 
