@@ -1,4 +1,4 @@
-linearity: Khavo core, static transfer of all 64 codes
+linearity: Khavo bias, array, termination and held latches, all 64 codes
 *==============================================================================
 * linearity.sp  Static INL and DNL, one operating point per code
 *==============================================================================
@@ -8,8 +8,6 @@ linearity: Khavo core, static transfer of all 64 codes
 .include ip/khavo_array.spice
 .include ip/khavo_latch.spice
 .include ip/khavo_term.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ip/khavo_core.spice
 
 *------------------------------------------------------------------------------
 * Supply, reference and loads
@@ -17,12 +15,20 @@ linearity: Khavo core, static transfer of all 64 codes
 
 VDD   VDD 0 {vdd}
 IREF  VDD IREF 100u
-XDUT  T7 T6 T5 T4 T3 T2 T1 B2 B1 B0 CLK CKL IREF IOUTP IOUTN VDD 0 khavo_core
 RFARP IOUTP VDD 50
 RFARN IOUTN VDD 50
-CCKL  CKL 0 5f
 CPADP IOUTP 0 0.5p
 CPADN IOUTN 0 0.5p
+
+*------------------------------------------------------------------------------
+* Bias, array and termination
+*------------------------------------------------------------------------------
+
+XBIAS  IREF VBN VCN VDD 0 khavo_bias
+XARRAY SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10
++      SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10
++      VBN VCN IOUTP IOUTN VDD 0 khavo_array
+XTERM  IOUTP IOUTN VDD 0 khavo_term
 
 *------------------------------------------------------------------------------
 * Code and segment bits
@@ -40,72 +46,72 @@ CPADN IOUTN 0 0.5p
 .param b1 = {floor(code / 2) - 2 * floor(code / 4)}
 .param b0 = {code - 2 * floor(code / 2)}
 
-VT1 TS1 0 {vdd * t1}
-VT2 TS2 0 {vdd * t2}
-VT3 TS3 0 {vdd * t3}
-VT4 TS4 0 {vdd * t4}
-VT5 TS5 0 {vdd * t5}
-VT6 TS6 0 {vdd * t6}
-VT7 TS7 0 {vdd * t7}
-VB2 BS2 0 {vdd * b2}
-VB1 BS1 0 {vdd * b1}
-VB0 BS0 0 {vdd * b0}
+VD1  DS1  0 {vdd * t1}
+VD2  DS2  0 {vdd * t2}
+VD3  DS3  0 {vdd * t3}
+VD4  DS4  0 {vdd * t4}
+VD5  DS5  0 {vdd * t5}
+VD6  DS6  0 {vdd * t6}
+VD7  DS7  0 {vdd * t7}
+VD8  DS8  0 {vdd * b2}
+VD9  DS9  0 {vdd * b1}
+VD10 DS10 0 {vdd * b0}
 
-RT1 TS1 T1 50
-RT2 TS2 T2 50
-RT3 TS3 T3 50
-RT4 TS4 T4 50
-RT5 TS5 T5 50
-RT6 TS6 T6 50
-RT7 TS7 T7 50
-RB2 BS2 B2 50
-RB1 BS1 B1 50
-RB0 BS0 B0 50
+RD1  DS1  D1  50
+RD2  DS2  D2  50
+RD3  DS3  D3  50
+RD4  DS4  D4  50
+RD5  DS5  D5  50
+RD6  DS6  D6  50
+RD7  DS7  D7  50
+RD8  DS8  D8  50
+RD9  DS9  D9  50
+RD10 DS10 D10 50
 
 *------------------------------------------------------------------------------
-* Latches held open from the master
+* Latches and drivers, clock held high
 *------------------------------------------------------------------------------
 
-* CLK is held high, so each slave latch passes its master's state. A holding
-* latch has no unique operating point, so the master and slave nodes are set
-* to the code's bits as the starting guess. The data inputs agree with them.
-VCLK CLK 0 {vdd}
+* With CK high each slave passes its master's state. A holding master has no
+* unique operating point, and gmin stepping left both of its nodes at mid-rail
+* at ff, -40 C and 1.9 V, so each master node is held at its code's rail by a
+* source, the level that a holding latch keeps. The data inputs agree.
+VCK  CKS  0 {vdd}
+RCK  CKS  CK  50
 
-* Each master node is held at its rail by a source. At ff, -40 C and 1.9 V
-* gmin stepping dropped the starting guess and left every master at mid-rail.
-VHOLDM1   xdut.xl1.m   0 {vdd * t1}
-VHOLDMB1  xdut.xl1.mb  0 {vdd * (1 - t1)}
-VHOLDM2   xdut.xl2.m   0 {vdd * t2}
-VHOLDMB2  xdut.xl2.mb  0 {vdd * (1 - t2)}
-VHOLDM3   xdut.xl3.m   0 {vdd * t3}
-VHOLDMB3  xdut.xl3.mb  0 {vdd * (1 - t3)}
-VHOLDM4   xdut.xl4.m   0 {vdd * t4}
-VHOLDMB4  xdut.xl4.mb  0 {vdd * (1 - t4)}
-VHOLDM5   xdut.xl5.m   0 {vdd * t5}
-VHOLDMB5  xdut.xl5.mb  0 {vdd * (1 - t5)}
-VHOLDM6   xdut.xl6.m   0 {vdd * t6}
-VHOLDMB6  xdut.xl6.mb  0 {vdd * (1 - t6)}
-VHOLDM7   xdut.xl7.m   0 {vdd * t7}
-VHOLDMB7  xdut.xl7.mb  0 {vdd * (1 - t7)}
-VHOLDM8   xdut.xl8.m   0 {vdd * b2}
-VHOLDMB8  xdut.xl8.mb  0 {vdd * (1 - b2)}
-VHOLDM9   xdut.xl9.m   0 {vdd * b1}
-VHOLDMB9  xdut.xl9.mb  0 {vdd * (1 - b1)}
-VHOLDM10  xdut.xl10.m  0 {vdd * b0}
-VHOLDMB10 xdut.xl10.mb 0 {vdd * (1 - b0)}
+XL1  D1  CK SWP1  SWN1  VDD 0 khavo_latch
+XL2  D2  CK SWP2  SWN2  VDD 0 khavo_latch
+XL3  D3  CK SWP3  SWN3  VDD 0 khavo_latch
+XL4  D4  CK SWP4  SWN4  VDD 0 khavo_latch
+XL5  D5  CK SWP5  SWN5  VDD 0 khavo_latch
+XL6  D6  CK SWP6  SWN6  VDD 0 khavo_latch
+XL7  D7  CK SWP7  SWN7  VDD 0 khavo_latch
+XL8  D8  CK SWP8  SWN8  VDD 0 khavo_latch
+XL9  D9  CK SWP9  SWN9  VDD 0 khavo_latch
+XL10 D10 CK SWP10 SWN10 VDD 0 khavo_latch
 
-.nodeset v(xdut.xl1.m)={vdd * t1} v(xdut.xl1.mb)={vdd * (1 - t1)} v(xdut.xl1.s)={vdd * t1} v(xdut.xl1.sb)={vdd * (1 - t1)}
-.nodeset v(xdut.xl2.m)={vdd * t2} v(xdut.xl2.mb)={vdd * (1 - t2)} v(xdut.xl2.s)={vdd * t2} v(xdut.xl2.sb)={vdd * (1 - t2)}
-.nodeset v(xdut.xl3.m)={vdd * t3} v(xdut.xl3.mb)={vdd * (1 - t3)} v(xdut.xl3.s)={vdd * t3} v(xdut.xl3.sb)={vdd * (1 - t3)}
-.nodeset v(xdut.xl4.m)={vdd * t4} v(xdut.xl4.mb)={vdd * (1 - t4)} v(xdut.xl4.s)={vdd * t4} v(xdut.xl4.sb)={vdd * (1 - t4)}
-.nodeset v(xdut.xl5.m)={vdd * t5} v(xdut.xl5.mb)={vdd * (1 - t5)} v(xdut.xl5.s)={vdd * t5} v(xdut.xl5.sb)={vdd * (1 - t5)}
-.nodeset v(xdut.xl6.m)={vdd * t6} v(xdut.xl6.mb)={vdd * (1 - t6)} v(xdut.xl6.s)={vdd * t6} v(xdut.xl6.sb)={vdd * (1 - t6)}
-.nodeset v(xdut.xl7.m)={vdd * t7} v(xdut.xl7.mb)={vdd * (1 - t7)} v(xdut.xl7.s)={vdd * t7} v(xdut.xl7.sb)={vdd * (1 - t7)}
-.nodeset v(xdut.xl8.m)={vdd * b2} v(xdut.xl8.mb)={vdd * (1 - b2)} v(xdut.xl8.s)={vdd * b2} v(xdut.xl8.sb)={vdd * (1 - b2)}
-.nodeset v(xdut.xl9.m)={vdd * b1} v(xdut.xl9.mb)={vdd * (1 - b1)} v(xdut.xl9.s)={vdd * b1} v(xdut.xl9.sb)={vdd * (1 - b1)}
-.nodeset v(xdut.xl10.m)={vdd * b0} v(xdut.xl10.mb)={vdd * (1 - b0)} v(xdut.xl10.s)={vdd * b0} v(xdut.xl10.sb)={vdd * (1 - b0)}
+VM1   xl1.m   0 {vdd * t1}
+VMB1  xl1.mb  0 {vdd * (1 - t1)}
+VM2   xl2.m   0 {vdd * t2}
+VMB2  xl2.mb  0 {vdd * (1 - t2)}
+VM3   xl3.m   0 {vdd * t3}
+VMB3  xl3.mb  0 {vdd * (1 - t3)}
+VM4   xl4.m   0 {vdd * t4}
+VMB4  xl4.mb  0 {vdd * (1 - t4)}
+VM5   xl5.m   0 {vdd * t5}
+VMB5  xl5.mb  0 {vdd * (1 - t5)}
+VM6   xl6.m   0 {vdd * t6}
+VMB6  xl6.mb  0 {vdd * (1 - t6)}
+VM7   xl7.m   0 {vdd * t7}
+VMB7  xl7.mb  0 {vdd * (1 - t7)}
+VM8   xl8.m   0 {vdd * b2}
+VMB8  xl8.mb  0 {vdd * (1 - b2)}
+VM9   xl9.m   0 {vdd * b1}
+VMB9  xl9.mb  0 {vdd * (1 - b1)}
+VM10  xl10.m  0 {vdd * b0}
+VMB10 xl10.mb 0 {vdd * (1 - b0)}
 
-.save v(ioutp) v(ioutn)
+.save v(ioutp) v(ioutn) v(vdd)
 
 .control
 set num_threads=1
@@ -114,11 +120,36 @@ set num_threads=1
 * One operating point per code
 *------------------------------------------------------------------------------
 
+* The held masters give every code a unique operating point, so the code's
+* sources are altered in place. A reset would parse the kit's models again
+* for every code, which costs most of the run.
+let supply = vector(1)
 let levels = vector(64)
+let bits = vector(10)
 let code = 0
+op
+let supply[0] = v(vdd)
 while code lt 64
-  alterparam code = $&code
-  reset
+  let segment = 0
+  while segment lt 7
+    let bits[segment] = (floor(code / 8) gt segment)
+    let segment = segment + 1
+  end
+  let bits[7] = floor(code / 4) % 2
+  let bits[8] = floor(code / 2) % 2
+  let bits[9] = code % 2
+
+  let segment = 0
+  while segment lt 10
+    let level = supply * bits[segment]
+    let complement = supply - level
+    let index = segment + 1
+    alter vd{$&index} dc = $&level
+    alter vm{$&index} dc = $&level
+    alter vmb{$&index} dc = $&complement
+    let segment = segment + 1
+  end
+
   op
   let levels[code] = v(ioutp) - v(ioutn)
   let code = code + 1
@@ -133,9 +164,11 @@ let lsb = (levels[63] - levels[0]) / 63
 let inl_lsb = vecmax(abs((levels - levels[0]) / lsb - codes))
 let dnl_lsb = vecmax(abs((levels[1, 63] - levels[0, 62]) / lsb - 1))
 let lsb_mv = 1e3 * lsb
+let fullscale_mv = 1e3 * (levels[63] - levels[0]) / 2
 
 echo "inl_lsb = $&inl_lsb"
 echo "dnl_lsb = $&dnl_lsb"
 echo "lsb_mv = $&lsb_mv"
+echo "fullscale_mv = $&fullscale_mv"
 .endc
 .end
