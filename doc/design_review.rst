@@ -79,16 +79,20 @@ The findings of the first review are listed in the table below.
    * - R6
      - No configuration could run DRC and LVS on the drawn array.
      - Serious
-     - ``signoff/khavo_array.toml`` of kind analog comes with the drawn
-       array and its locked limits.
-     - Drawn array, pending.
+     - ``signoff/khavo_array.toml`` of kind analog holds the drawn array
+       with its locked limits, the row ``crossing_spread`` on the array
+       alone and the layout fault.
+     - ``khavo_array`` checks ``drc``, ``lvs``, ``pex``, ``spec`` and
+       ``faults``.
    * - R7
      - Capacitance-only extraction shows no skew between the leaves of one
        net.
      - Serious
-     - None in sign-off. The array is to be extracted once with resistance
-       outside CI and its crossing figures compared.
-     - Drawn array, pending.
+     - None in sign-off. The array was extracted once with resistance
+       outside CI and its crossing and INL figures compared with the
+       capacitance-only ones.
+     - Design note Resistance extraction of the array, and the layout
+       script's print-out of each net's length per layer.
    * - Minor
      - The ramp's code error had no LSB definition.
      - Minor
@@ -132,8 +136,10 @@ The findings of the first review are listed in the table below.
      - A circuit fault aimed at rout or crossing cannot move the model's
        figure.
      - Minor
-     - The model fault is to be a weight slip.
-     - Faults, pending.
+     - The circuit fault aimed at ``rout`` is a decimal slip in the unit
+       source's length. The model fault is to be a weight slip.
+     - ``khavo`` fault ``unit_source_length``. The weight slip waits for
+       the model.
 
 3 Second review
 ===============
@@ -187,10 +193,7 @@ The second review added four cases, listed in the table below.
 4 Review of the first circuit
 =============================
 
-The review of the first circuit raised the bench cases listed in the table
-below. The other findings of that review (full scale at a crossed resistor
-corner and the headroom note's off-switch reasoning) belong to the bias and
-the notes, and are not covered here.
+The review of the first circuit raised the cases listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +204,17 @@ the notes, and are not covered here.
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - With ff transistors at 105 C and 1.9 V and high resistors, full
+       scale read 184.1 mV per side, because the bias mirrors ran at
+       unequal Vds and the unit current was 7.8% high.
+     - Serious
+     - The reference, its copies and the PMOS mirror are cascoded, so each
+       mirror runs at the Vds of its diode. The unit current stays within
+       -0.63% and +1.79% of IREF at the three corners and five crossings.
+     - ``ramp`` row ``full_scale`` at every corner, and the crossed-corner
+       runs (design notes Crossed corners and Bias mirror accuracy), which
+       read 173.7 and 142.3 mV at the two crossed resistor corners.
    * - C2
      - Every segment's first toggle after a long hold came about 0.8 ps
        after its second, whichever the direction, so the turn-on against
@@ -225,6 +239,14 @@ the notes, and are not covered here.
      - The switch gates are driven by a held ``khavo_latch``, and the
        bench prints both levels.
      - ``rout`` row ``rout``.
+   * - C5
+     - The headroom note said the off switch was held far below threshold,
+       but at ss_cold its gate sits a few mV above its tail.
+     - Minor
+     - The note now gives the margin as VDD - VL - Vov(on), measured at
+       ss_cold and at ss, 105 C, 1.7 V. The switch is off because its
+       threshold is about 0.77 V.
+     - Design note Unit cell headroom at the crossings.
    * - C6
      - The whole run took 272 to 333 CPU minutes against 180 budgeted.
      - Serious
@@ -233,3 +255,58 @@ the notes, and are not covered here.
        drops the clock tree, buffers and logic.
      - The design note Bench CPU time, per bench. The whole CI's CPU time
        is taken from one full run.
+
+5 Review of the array layout plan
+=================================
+
+The review of the floorplan, the trees and the array's own configuration
+raised the cases listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The CI run, with the dummies in the extracted netlist and the
+       array's own configuration, would take 330 to 410 CPU minutes, past
+       120 minutes on two cores.
+     - Serious
+     - The levers of the first-circuit item C6, and a linearity deck that
+       alters its sources in place instead of reparsing the models.
+     - Design note Bench CPU time, from one whole CI run.
+   * - L2
+     - Quad centres 2, 4 or 6 pitches from the centre gave data nets of
+       different lengths, about 8 fF apart.
+     - Serious
+     - Every data net is padded to one length on each layer, each pair
+       runs between VSS shields, and a small trim table from the
+       capacitance extraction levels the rest. The twenty nets agree
+       within 0.12 fF.
+     - ``khavo_array`` row ``crossing_spread``, ``make array-caps``, and
+       the design note Array data net capacitance.
+   * - L3
+     - A tree on one layer crosses itself.
+     - Serious
+     - Data trees run vertically on met2 and horizontally on met3, and
+       the summation trees on met4 and met5, with IOUTN's tree a shifted
+       copy of IOUTP's.
+     - ``khavo_array`` check ``lvs``.
+   * - L4
+     - Unit cells with their ports on VSS keep FOOT and TAIL and fail LVS.
+     - Serious
+     - The dummy ring is a cell of its own with every terminal on VSS.
+     - ``khavo_array`` check ``lvs``.
+   * - L5
+     - A schematic fault in the array no longer reaches any simulation once
+       the array is drawn.
+     - Serious
+     - Array faults are patches to the layout script. The leaf swap is
+       judged by LVS, and the weight slip is to be judged by the model.
+     - ``khavo_array`` fault ``layout_leaf_swap``. The weight slip waits for
+       the model.
+

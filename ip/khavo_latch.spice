@@ -64,8 +64,8 @@ XMswpn    XP   S    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464
 * Bleeders keep a few uA in the diode while an output is low, so the low
 * level sits at a fixed point of the diode's curve and no longer creeps down
 * while a code is held.
-XMbleedn  SWN  VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA, long so it barely loads SWN
-XMbleedp  SWP  VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of XMbleedn
+XMbleedn  SWN  VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=4   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ a few uA, scaled with the diode so its low level holds
+XMbleedp  SWP  VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=4   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ mirror of XMbleedn
 
 *------------------------------------------------------------------------------
 * Estimated wiring, dropped once drawn

@@ -35,3 +35,10 @@ The spread that remains is set by the layout. The extracted coupling between
 SWP and SWN of one segment is 9.3 and 12.0 fF for segments 5 and 4 and 15.8
 to 18.5 fF for the others. The two nets switch in opposite directions, so
 this coupling counts twice, and those two segments crossed about 10 ps early.
+
+With the wider diode the bleeders' few uA gave it half the current density,
+so its low level crept further while a code was held. At ss_cold the whole-DAC
+crossing bench read 4.4 ps between a segment's toggle after a long hold and
+after a one-period hold (`history_ps`, extracted array, scratch rerun of the
+bench's deck with `ngspice -b`). The bleeders are now twice as wide too, which
+brought it to 3.4 ps in the same run.
