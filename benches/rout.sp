@@ -27,14 +27,16 @@ XUNIT    vbn   vcn  swp  swn  outp outn 0           khavo_unit
 *------------------------------------------------------------------------------
 
 * The driver sets the off gate's real low level (a diode threshold, about
-* 0.79 V at ss_cold). CK is held high, so the slave passes the master's state,
-* and the holding latch gets its state as the starting guess.
+* 0.79 V at ss_cold). CK is held high, so the slave passes the master's state.
+* The master's nodes are held at their rails by sources, because gmin stepping
+* left a holding master at mid-rail at ff, -40 C and 1.9 V.
 VCK      cks   0    {vdd}
 RCK      cks   ck   50
 VD       ds    0    0
 RD       ds    d    50
 XLATCH   d     ck   swp  swn  vdd  0                khavo_latch
-.nodeset v(xlatch.m)=0 v(xlatch.mb)={vdd} v(xlatch.s)=0 v(xlatch.sb)={vdd}
+VM       xlatch.m   0  0
+VMB      xlatch.mb  0  {vdd}
 
 VOUTP    outp  0    1.5 ac 1
 VOUTN    outn  0    {vdd}
