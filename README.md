@@ -28,14 +28,15 @@ VDD.
 ```
 
 The blocks are one SPICE subcircuit each in `ip/`, and the logic is
-`rtl/khavo_decoder.sv`.
+`rtl/khavo_decoder.sv`. The unit-cell array is drawn, and every whole-DAC
+bench simulates its extracted netlist. The other blocks are schematics.
 
 | Block | File | Contents |
 |---|---|---|
 | Bias | `ip/khavo_bias.spice` | 100 uA cascoded reference and five copies, cascoded PMOS mirror into a 1.5 mA VBN diode of fifteen unit stacks, six VCN diodes |
 | Unit cell | `ip/khavo_unit.spice` | nfet_01v8 source 16/1.6, cascode 8/0.35, nfet_01v8_lvt switch pair 3/0.15 |
-| Array | `ip/khavo_array.spice` | 63 output cells, 17 fill-in cells into VDD, estimated tree loads |
-| Latch and driver | `ip/khavo_latch.spice` | Master and slave cross-coupled latches, reduced-swing driver with a diode low level |
+| Array | `ip/khavo_array.spice`, `layout/khavo_array.tcl` | 63 output cells, 17 fill-in cells into VDD, dummy ring, data and summation trees, drawn in Magic |
+| Latch and driver | `ip/khavo_latch.spice` | Master and slave cross-coupled latches, reduced-swing driver with a diode low level, sized for the drawn tree |
 | Termination | `ip/khavo_term.spice` | Eight res_high_po strips per side, 50 ohm |
 | Core | `ip/khavo_core.spice` | Clock buffer and tree, ten sky130_fd_sc_hd__buf_4, the blocks above |
 | Logic | `rtl/khavo_decoder.sv` | Thermometer decoder and ten-bit segment register, synchronous reset to code 32 |
@@ -93,22 +94,43 @@ real-number model and the decoder's testbench, reset test and flow are not
 built yet, so their rows are open (see `signoff/pending`). The logic's own
 power is not in the power figure, because d_cosim does not simulate it.
 
-## 4 Sign-off
+## 4 Layout
+
+The array is drawn by `layout/khavo_array.tcl` from the kit's device
+generators. The unit cell is drawn once and placed 80 times, in an 8 by 8 core
+of point-symmetric 2 by 2 quads with a fill-in row above and below, inside a
+ring of dummy cells whose terminals are all on VSS. Each segment's SWP and SWN
+run as a pair between VSS shields, on met2 vertically and met3 horizontally,
+and every pair is padded to the same length on each layer. The quad outputs
+merge through an H-tree on met4 and met5. The design and its figures are in
+`doc/array_layout.md`.
+
+![Drawn array](doc/khavo_array.png)
+
+## 5 Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine, and
 only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off.
 Rows, blocks and faults that are not met or not built yet are listed with
-their reasons in `signoff/pending`, which CI prints. `signoff/khavo.limits.toml`
-is a copy of the locked limits and is never edited.
+their reasons in `signoff/pending`, which CI prints. The two configurations
+are listed in the table below. Their `.limits.toml` files are copies of the
+locked limits and are never edited.
 
-## 5 Use
+| Configuration | Kind | Judges |
+|---|---|---|
+| `signoff/khavo.toml` | models | Every row of the specification on the whole DAC, with the array extracted, and the unit-cell fault |
+| `signoff/khavo_array.toml` | analog | The drawn array: DRC in the kit's KLayout deck and Magic, LVS, capacitance extraction, the crossing spread around the extracted array, and the layout fault |
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, Tcl and the SKY130 kit
-under `$PDK_ROOT`.
+## 6 Use
+
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Tcl, Magic, netgen,
+KLayout and the SKY130 kit under `$PDK_ROOT`.
 
 ```
-make          # typical whole-DAC simulations side by side: ramp, sfdr_lf, sfdr_nyq
-make test     # SFDR script tests, then signoff run on every configuration
+make               # typical whole-DAC simulations side by side: ramp, sfdr_lf, sfdr_nyq
+make layout        # the array's GDS under build/layout, with each tree net's length
+make array-caps    # extracted capacitance of the twenty data nets
+make test          # SFDR script tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`.

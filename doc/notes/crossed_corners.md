@@ -83,7 +83,47 @@ limits are a spread of at most 10 ps, turn-on against turn-off of at most
 | ff, high resistors | 0.68 ps | 0.75 ps | 416.5 ps |
 | ss, low resistors | 0.70 ps | 0.70 ps | 644.6 ps |
 
-## 5 Not run
+## 5 Latch and driver on the drawn array
+
+The switch driver and its bleeders were made twice as wide after the array
+was drawn (design note Switch driver against the drawn tree), so the crossing
+bench was run again at the five crossings on commit 0e8da5d with the array
+extracted (`signoff sim CONFIG crossing --corner CORNER`, the scratch
+configuration with the array's `layout` key). Each run took 5 to 8 minutes of
+wall time with four to six ngspice runs beside it. The history figure is the
+difference between a toggle after a long hold and one after a one-period
+hold, which no row bounds.
+
+| Corner | Spread | Turn-on against turn-off | History | Earliest crossing |
+|---|---|---|---|---|
+| ss hot | 1.48 ps | 1.16 ps | 6.38 ps | 817.3 ps |
+| ff cold | 0.94 ps | 0.98 ps | 0.80 ps | 462.9 ps |
+| ff hot, low supply | 1.37 ps | 1.58 ps | 3.28 ps | 589.7 ps |
+| ff, high resistors | 1.17 ps | 1.28 ps | 1.78 ps | 516.4 ps |
+| ss, low resistors | 1.29 ps | 0.96 ps | 3.38 ps | 764.0 ps |
+
+The `rout` bench now drives the switch gates from a held latch, so it was run
+again at the five crossings. At ff cold its latch settled with both outputs
+at 1.85 V, because gmin stepping left the holding master at mid-rail, and the
+row read 23.8 kohm with 33 uA in the cell. The bench now holds the master's
+nodes at their rails, as the linearity bench does. The table below gives the
+figures after that fix (commit 2212283 with the fix, schematic unit cell).
+
+| Corner | Unit current | Driver low level | Output resistance |
+|---|---|---|---|
+| ss hot | 99.86 uA | 0.678 V | 37.8 Mohm |
+| ff cold | 100.53 uA | 0.722 V | 64.2 Mohm |
+| ff hot, low supply | 101.13 uA | 0.629 V | 31.6 Mohm |
+| ff, high resistors | 101.71 uA | 0.656 V | 45.2 Mohm |
+| ss, low resistors | 99.37 uA | 0.762 V | 71.1 Mohm |
+
+The linearity bench was run again at the crossings with the array extracted
+(same commit and configuration, `--samples 0`). Full scale per side read
+159.98 mV at ss hot, 156.94 mV at ff cold, 162.87 mV at ff hot with low
+supply, 174.04 mV with high resistors and 141.98 mV with low resistors, and
+the INL stayed below 1e-5 LSB at each.
+
+## 6 Not run
 
 The whole-DAC tone, ramp and settling benches were not run at the crossings,
 and no mismatch samples were run there.
