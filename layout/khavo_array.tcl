@@ -130,6 +130,10 @@ set rail_vbn  0.30
 set rail_vcn  0.78
 set rail_foot 3.0
 set rail_vss  4.30
+set vss_low   3.26
+set vss_high  5.81
+set vss_foot  1.04
+set vss_top   6.90
 set gate_y    8.82
 set outp_x    5.215
 set outp_y    7.2
@@ -148,11 +152,12 @@ proc draw_tap {} {
     rect locali 0.12 0.22 0.29 [expr {$cell_height - 0.55}]
 }
 
+# The VSS rail fills the height between the foot strap and the output pads.
 proc draw_rails {} {
-    global cell_width rail_vbn rail_vcn rail_vss
+    global cell_width rail_vbn rail_vcn vss_low vss_high
     rect metal1 0 [expr {$rail_vbn - 0.115}] $cell_width [expr {$rail_vbn + 0.115}]
     rect metal1 0 [expr {$rail_vcn - 0.115}] $cell_width [expr {$rail_vcn + 0.115}]
-    rect metal1 0 [expr {$rail_vss - 0.15}]  $cell_width [expr {$rail_vss + 0.15}]
+    rect metal1 0 $vss_low $cell_width $vss_high
 }
 
 proc draw_current_source {} {
@@ -178,10 +183,22 @@ mcon [expr {$source_x + 0.945}] $rail_vbn
 mcon [expr {$cascode_x - 0.32}] $rail_vcn
 mcon [expr {$cascode_x + 0.32}] $rail_vcn
 
-# Tap and source to VSS
-mcon 0.205 $rail_vss
-mcon [expr {$source_x - 1.89}] $rail_vss
-mcon [expr {$source_x + 1.89}] $rail_vss
+# Tap and source to VSS. Both source strips are contacted along their
+# length through narrow metal1 fingers, because the li drop along a strip
+# is larger than the rail's. Fingers stay narrow to add little data net
+# capacitance, and stop short of the VDD rail that crosses the fill-in rows
+# at the OUTP pad level. The foot strap keeps the inner one above the rail.
+set source_outer [expr {$source_x - 1.89}]
+set source_inner [expr {$source_x + 1.89}]
+foreach {x bottom} [list $source_outer $vss_foot $source_inner $vss_low] {
+    rect metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $vss_top
+}
+for {set k -7} {$k <= 6} {incr k} {
+    set y [expr {$rail_vss + 0.4 * $k}]
+    mcon $source_outer $y
+    if {$k >= -2} {mcon $source_inner $y}
+    if {$k >= -2 && $k <= 3} {mcon 0.205 $y}
+}
 
 # Foot strap
 rect metal1 [expr {$source_x - 0.145}] [expr {$rail_foot - 0.115}] \
@@ -321,19 +338,44 @@ proc rail_to_strap {name y {from 63.0}} {
 }
 
 for {set row -2} {$row <= 9} {incr row} {
-    foreach {name level} [list VBN $rail_vbn VCN $rail_vcn VSS $rail_vss] {
+    foreach {name level} [list VBN $rail_vbn VCN $rail_vcn] {
         set y [lindex [cell_point 8 $row 0 $level] 1]
         rail_to_strap $name $y
     }
 }
 
+# Cuts from a VSS rail to a metal2 strap or shield above it, three per row
+set vss_cuts {3.55 4.30 5.05}
+
+proc rail_cuts {} {
+    global vss_cuts
+    set levels {}
+    for {set row -2} {$row <= 9} {incr row} {
+        foreach y $vss_cuts {lappend levels [lindex [cell_point 0 $row 0 $y] 1]}
+    }
+    return $levels
+}
+
+# A cut pad on a line 0.4 um from a data line must keep clear of that line's
+# via pads, so such levels are skipped.
+proc near_data_via {x y} {
+    global data_via_index
+    set key [expr {round($x / 0.4)}]
+    for {set k [expr {$key - 2}]} {$k <= $key + 2} {incr k} {
+        if {![dict exists $data_via_index $k]} continue
+        foreach spot [dict get $data_via_index $k] {
+            lassign $spot xv yv
+            if {abs($xv - $x) < 0.65 && abs($yv - $y) < 0.56} {return 1}
+        }
+    }
+    return 0
+}
+
 # Core VSS straps at the quad edges
 proc vss_strap {x y1 y2} {
-    global rail_vss
     rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    for {set row -2} {$row <= 9} {incr row} {
-        set y [lindex [cell_point 0 $row 0 $rail_vss] 1]
-        if {$y > $y1 && $y < $y2} {via1 $x $y}
+    foreach y [rail_cuts] {
+        if {$y > $y1 && $y < $y2 && ![near_data_via $x $y]} {via1 $x $y}
     }
 }
 
@@ -1200,10 +1242,10 @@ dict for {number sizes} $padding {
 # metal3 above the shield of the pair's last run and rises on metal2 by the
 # length given.
 set trims [dict create \
-    SWP1   0.0   SWN1  10.7   SWP2   6.7   SWN2  14.8   SWP3  12.9   SWN3   7.4 \
-    SWP4  14.2   SWN4   5.6   SWP5   5.0   SWN5  13.6   SWP6  11.6   SWN6   8.1 \
-    SWP7  14.6   SWN7  10.0   SWP8   0.4   SWN8   7.5   SWP9   3.1   SWN9  18.2 \
-    SWP10  2.7   SWN10  0.4]
+    SWP1   39.1   SWN1   57.0   SWP2   63.6   SWN2   73.0   SWP3   66.5   SWN3   62.4 \
+    SWP4   64.6   SWN4   54.6   SWP5   51.2   SWN5   60.3   SWP6   55.2   SWN6   55.2 \
+    SWP7   55.5   SWN7   50.6   SWP8    0.0   SWN8    1.4   SWP9    1.0   SWN9   14.3 \
+    SWP10  27.4   SWN10  26.2]
 
 # A step goes away from its partner where the column leaves room. It keeps
 # a pitch in height from its partner's port and step, and from its own port
@@ -1289,6 +1331,21 @@ dict for {zone spec} $zones {
     }
 }
 
+# Data vias and quad node stacks, by metal2 track
+set data_via_index [dict create]
+set node_spots {}
+for {set qx 0} {$qx < 4} {incr qx} {
+    for {set qy 0} {$qy < 4} {incr qy} {
+        lassign [quad_origin $qx $qy] x0 y0
+        foreach node [list $node_p $node_n] {
+            lappend node_spots [list [expr {$x0 + [lindex $node 0]}] [expr {$y0 + [lindex $node 1]}]]
+        }
+    }
+}
+foreach spot [concat $data_vias $node_spots] {
+    dict lappend data_via_index [expr {round([lindex $spot 0] / 0.4)}] $spot
+}
+
 set core_straps {0 14 28 42 56}
 foreach x $core_straps {
     vss_strap $x [expr {$ring_bottom + 0.2}] [expr {$ring_top - 0.2}]
@@ -1313,10 +1370,7 @@ foreach spot $data_vias {lappend drawn_vias [point {*}$spot]}
 foreach spot [lsort -unique $drawn_vias] {via2 {*}$spot}
 
 # Shield ties and rail cuts
-set rails {}
-for {set row -2} {$row <= 9} {incr row} {
-    lappend rails [lindex [cell_point 0 $row 0 $rail_vss] 1]
-}
+set rails [rail_cuts]
 set verticals {}
 foreach x $core_straps {
     lappend verticals [list $x [expr {$ring_bottom + 0.2}] [expr {$ring_top - 0.2}] strap]
@@ -1338,7 +1392,9 @@ proc near_cut {cuts x y} {
 
 set strap_cuts [dict create]
 foreach x $core_straps {
-    foreach y $rails {dict lappend strap_cuts [grid $x] $y}
+    foreach y $rails {
+        if {![near_data_via $x $y]} {dict lappend strap_cuts [grid $x] $y}
+    }
 }
 set tie_cuts [dict create]
 set tie_spots {}
@@ -1368,6 +1424,7 @@ foreach item $shields {
     foreach y $rails {
         if {$y < $y1 + 0.2 || $y > $y2 - 0.2} continue
         if {[near_cut $strap_cuts $x $y] || [near_cut $tie_cuts $x $y]} continue
+        if {[near_data_via $x $y]} continue
         via1 $x $y
         dict lappend strap_cuts [grid $x] $y
     }
@@ -1475,11 +1532,89 @@ dict for {name x} $strap5_x {
 }
 
 #-------------------------------------------------------------------------------
+# VSS mesh
+#-------------------------------------------------------------------------------
+
+proc rail_band {row} {
+    global vss_low vss_high
+    set a [lindex [cell_point 0 $row 0 $vss_low] 1]
+    set b [lindex [cell_point 0 $row 0 $vss_high] 1]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+# Magic fills a via area with a cut array. The metal on either side reaches
+# past the area because the kit's deck wants more enclosure than Magic's own
+# border, and metal5 needs 0.31 um round a via4 cut.
+set via_layers [dict create \
+    via1 {metal1 metal2 0.06} via2 {metal2 metal3 0.06} \
+    via3 {metal3 metal4 0.06} via4 {metal4 metal5 0.15}]
+
+proc via_array {via x1 y1 x2 y2} {
+    global via_layers
+    lassign [dict get $via_layers $via] lower upper margin
+    rect $lower [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect $upper [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $via $x1 $y1 $x2 $y2
+}
+
+proc via_stack {from to x1 y1 x2 y2} {
+    foreach via {via1 via2 via3 via4} level {1 2 3 4} {
+        if {$level >= $from && $level < $to} {via_array $via $x1 $y1 $x2 $y2}
+    }
+}
+
+# Metal5 bands between the summation lines, joined by plates below and above
+# them, with 1.6 um to every summation line.
+set vss5_bands {{-7.0 9.85} {18.15 23.85} {32.15 37.85} {46.15 68.6}}
+set vss5_plates [list [list $strap_bottom 2.8] [list 64.2 $strap_top]]
+foreach band $vss5_bands {
+    rect metal5 [lindex $band 0] $strap_bottom [lindex $band 1] $strap_top
+}
+foreach plate $vss5_plates {
+    rect metal5 -7.0 [lindex $plate 0] 68.6 [lindex $plate 1]
+}
+
+# Every rail rises to metal5 in both ring columns, except where the output
+# roots cross the right one on metal4.
+set edge_stacks {{-6.4 -0.6} {56.6 62.4}}
+set root_keepout {31.8 35.2}
+for {set row -2} {$row <= 9} {incr row} {
+    lassign [rail_band $row] low high
+    set y1 [expr {$low + 0.15}]
+    set y2 [expr {$high - 0.15}]
+    foreach span $edge_stacks {
+        lassign $span x1 x2
+        lassign $root_keepout k1 k2
+        if {$x1 > 0 && $y2 + 0.06 > $k1 && $y1 - 0.06 < $k2} continue
+        via_stack 1 5 $x1 $y1 $x2 $y2
+    }
+}
+
+# Rails to the metal2 strap on the open side
+set x_vss [dict get $strap_x VSS]
+for {set row -2} {$row <= 9} {incr row} {
+    lassign [rail_band $row] low high
+    rect metal1 63.0 $low [expr {$x_vss + 0.5}] $high
+    via_array via1 [expr {$x_vss - 0.35}] [expr {$low + 0.15}] [expr {$x_vss + 0.35}] [expr {$high - 0.15}]
+}
+
+set vss_pin_x 64.5
+set vss_pins {88.0 65.0 40.0 15.0 -10.0}
+
+# The port sits at the top of the metal2 strap, so the whole return current
+# enters the strap there and rises straight to the metal5 plate.
+via_stack 2 5 [expr {$x_vss - 0.59}] [expr {$strap_top - 2.8}] \
+    [expr {$x_vss + 0.59}] [expr {$strap_top - 0.6}]
+
+#-------------------------------------------------------------------------------
 # Supply pins and output
 #-------------------------------------------------------------------------------
 
 dict for {name x} $strap_x {
-    pin $name metal2 $x [expr {$strap_top - 0.3}]
+    if {$name ne "VSS"} {pin $name metal2 $x [expr {$strap_top - 0.3}]}
+}
+foreach y $vss_pins {
+    pin VSS metal5 $vss_pin_x $y
 }
 
 # Tree lengths per layer, with the trim stubs apart
