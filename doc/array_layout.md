@@ -8,7 +8,8 @@ tap at one side, the 16/1.6 current source beside it, and the 8/0.35 cascode
 under the lvt 3/0.15 switch pair, which sits in the corner that faces the quad
 centre. VBN, VCN and VSS run across every cell on metal1, so a row of cells
 joins by abutment. The dummy cell keeps the source and cascode geometry with
-every terminal on VSS, and the bias rails pass over it unconnected.
+every terminal on VSS, and the bias rails pass over it unconnected. The VSS
+return is described in section 4.
 
 The core is 8 by 8 cells in sixteen 2 by 2 quads, each quad mirrored about its
 own centre. The thermometer segments take point-symmetric quad pairs, and the
@@ -43,7 +44,8 @@ The ports of the array are listed in the table below.
 | Port | Layer | Place |
 |---|---|---|
 | SWP1 to SWP10, SWN1 to SWN10 | metal2 or metal3 | Top of each padding column |
-| VSS, VDD, VBN, VCN | metal2 | Top of the strap column, x = 64.5 to 69.0 um |
+| VDD, VBN, VCN | metal2 | Top of the strap column, x = 66.0 to 69.0 um |
+| VSS | metal5 | x = 64.5 um on the right VSS bus, at y = -10, 15, 40, 65 and 88 um |
 | IOUTP, IOUTN | metal4 | Right edge, y = 34.5 and 32.5 um |
 
 ## 2 Data trees
@@ -103,37 +105,85 @@ one metal3 target, which the longest net with its own shortest padding sets.
 Each line's last metal3 run and final rise then take up what it still lacks,
 so every net has exactly the same length on each layer.
 
-Equal lengths leave every net a little apart in capacitance, through its own
-crossings, corners, leaves and nearness to the outputs. A table of stub
+Equal lengths leave the nets apart in capacitance, through their own
+crossings, corners, leaves and nearness to the outputs, and through the
+length each runs over the VSS rails inside the array. A table of stub
 lengths in the script trims these differences. Each stub steps 1.2 um
 sideways on metal3 above the shield of its pair's last run and rises on
 metal2 into free space above the strip. The stubs are set from
 `make array-caps` and must be set again whenever the trees change, although
 the padding itself follows any change of the trees.
 
-## 4 Figures
+## 4 VSS Mesh
 
-The figures below come from `make layout` and `make array-caps` on commit
-65378fb, except where the run column names another.
+The VSS rail of a cell fills the 2.55 um between the foot strap and the
+output pads (3.26 to 5.81 um above the cell edge), and both source strips are
+contacted every 0.4 um through 0.23 um metal1 fingers, the outer one from
+1.04 to 6.90 um and the inner one above the rail. The fingers stop 0.185 um
+short of the VDD rail that crosses the fill-in rows at the OUTP pad level.
+A source strip's li is 0.17 um wide and 8 um long, so a single contact at the
+rail would leave the strip's ends well above the rail.
+
+Every rail meets the core straps at the quad column edges (x = 0, 14, 28, 42
+and 56 um) and every zone shield through up to three via1 cuts, except where a
+cut pad would come within metal2 spacing of a data via or a quad node stack.
+In both ring columns each rail rises through via arrays 5.8 um long to
+metal5. At the right ring column the row whose rail lies under the two
+output roots has no stack, because the roots cross there on metal4. The rails
+also join the 1 um metal2 strap at x = 64.5 um through via1 arrays.
+
+Metal5 carries the return to the port. It is laid out as listed in the table
+below, keeping 1.6 um from every summation line, and the right band merges
+with the VSS strap of the open side.
+
+| Part | x (um) | y (um) |
+|---|---|---|
+| Bottom plate | -7.0 to 68.6 | -18.7 to 2.8 |
+| Top plate | -7.0 to 68.6 | 64.2 to 91.5 |
+| Left band | -7.0 to 9.85 | -18.7 to 91.5 |
+| Inner bands | 18.15 to 23.85, 32.15 to 37.85 | -18.7 to 91.5 |
+| Right band | 46.15 to 68.6 | -18.7 to 91.5 |
+
+The VSS port is labelled on metal5 only. Magic's resistance extraction puts
+the port node on the tile under a label, and a label on the metal2 strap
+left 3.6 mV between the port and the nearest cell. The five labels sit on the
+right band, where the next level will strap VSS. The top of the metal2 strap
+keeps a via stack to the top plate.
+
+## 5 Figures
+
+The figures below come from commit 1336a02. The layout and capacitance
+figures are from `make layout` and `make array-caps`, the others from the
+runs named in the table below. A resistance run is the linearity bench
+(`signoff sim signoff/khavo.toml linearity --corner tt --samples 0`) with
+`parasitics = "rc"` set on the khavo_array cell, and the VSS rise is read
+from an operating point of that bench at code 63.
 
 | Figure | Value | Run |
 |---|---|---|
 | Dummy ring outline | 70.0 by 109.2 um | `make layout` |
-| Drawn extent | 92.17 by 194.97 um, 17,970 um2 | `make layout` |
+| Drawn extent | 92.17 by 235.87 um, 21,740 um2 | `make layout` |
 | Drawn extent without the trim stubs | 92.17 by 180.37 um, 16,625 um2 | `make layout`, trim table set to zero |
 | Every data net, metal2 | 197.32 um (59.40 um trunk) | `make layout` |
 | Every data net, metal3 | 138.00 um | `make layout` |
-| Trim stubs | 0 to 18.2 um of metal2, with a 1.2 um metal3 step | `make layout` |
+| Trim stubs | 0 to 73.0 um of metal2, with a 1.2 um metal3 step | `make layout` |
 | IOUTP and IOUTN, metal4 and metal5 | 213.75 um and 109.20 um each | `make layout` |
-| Data net capacitance without the trim stubs | 74.83 to 76.34 fF, 1.51 fF spread | `make array-caps`, trim table set to zero |
-| Data net capacitance | 76.34 to 76.46 fF, 0.12 fF spread | `make array-caps` |
+| Data net capacitance without the trim stubs | 76.57 to 82.14 fF, 5.57 fF spread | `make array-caps`, trim table set to zero |
+| Data net capacitance | 82.17 to 82.62 fF, 0.44 fF spread | `make array-caps` |
+| VSS rise over the port, code 63 | 0.03 to 1.55 mV | Resistance run, operating point |
+| Full scale per side | 156.20 mV (157.95 mV without resistance) | Resistance run and the plain linearity bench |
+| INL | 0.010 LSB (2e-6 LSB without resistance) | Resistance run and the plain linearity bench |
 
-Of each net's 76.4 fF, 31.6 to 32.3 fF is coupling to its partner and 38.0 to
-40.0 fF to VSS, mostly through the shields. Coupling to IOUTP and IOUTN is
-0.3 to 3.5 fF, where feeders and leaves pass the quad outputs, and coupling to
-any other segment's net is at most 0.6 fF.
+Of each net's 82.2 fF, 31.5 to 33.2 fF is coupling to its partner and 42.4 to
+46.2 fF to VSS, mostly through the shields and the rails. Coupling to IOUTP
+and IOUTN is 0.3 to 3.4 fF, where feeders and leaves pass the quad outputs,
+and coupling to any other segment's net is at most 0.6 fF.
 
-## 5 Building
+The highest VSS nodes are source terminals, which sit up to 0.8 mV above the
+metal under them through the li of their strips. The metal itself stays
+within 0.74 mV of the port.
+
+## 6 Building
 
 `make layout` writes `build/layout/khavo_array.gds` and prints each tree net's
 length per layer, with its trim stub listed apart. The log also reports any
