@@ -1598,11 +1598,7 @@ for {set row -2} {$row <= 9} {incr row} {
     via_array via1 [expr {$x_vss - 0.35}] [expr {$low + 0.15}] [expr {$x_vss + 0.35}] [expr {$high - 0.15}]
 }
 
-set vss_pin_x 64.5
-set vss_pins {88.0 65.0 40.0 15.0 -10.0}
-
-# The port sits at the top of the metal2 strap, so the whole return current
-# enters the strap there and rises straight to the metal5 plate.
+# Top of the metal2 strap to the top plate
 via_stack 2 5 [expr {$x_vss - 0.59}] [expr {$strap_top - 2.8}] \
     [expr {$x_vss + 0.59}] [expr {$strap_top - 0.6}]
 
@@ -1610,11 +1606,14 @@ via_stack 2 5 [expr {$x_vss - 0.59}] [expr {$strap_top - 2.8}] \
 # Supply pins and output
 #-------------------------------------------------------------------------------
 
+# VSS is labelled on metal5 only. Magic's resistance extraction puts the
+# port on the tile under a label, and a label on the metal2 strap left
+# 3.6 mV between the port and every cell.
 dict for {name x} $strap_x {
     if {$name ne "VSS"} {pin $name metal2 $x [expr {$strap_top - 0.3}]}
 }
-foreach y $vss_pins {
-    pin VSS metal5 $vss_pin_x $y
+foreach y {88.0 65.0 40.0 15.0 -10.0} {
+    pin VSS metal5 $x_vss $y
 }
 
 # Tree lengths per layer, with the trim stubs apart
