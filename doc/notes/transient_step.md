@@ -90,3 +90,21 @@ The tone at 61/128 fs was run once more at tt with the chosen settings
 | Tone delay | 494.20 ps | 494.28 ps |
 | Power | 18.774 mW | 18.776 mW |
 | CPU | 270 s | 717 s |
+
+## 5 Device bypass
+
+ngspice can skip the evaluation of a device whose terminal voltages barely
+moved (`bypass=1`). It was tried once with the array extracted, on copies of
+two run decks run with `ngspice -b` on commit 0e8da5d, and it is not used.
+
+| Figure | Without bypass | With bypass |
+|---|---|---|
+| `crossing` at ss_cold, analysis time (each run alone) | 152 s | 126 s |
+| `crossing` at ss_cold, history | 4.41 ps | 4.38 ps |
+| `sfdr_nyq` at tt, SFDR | 43.220 dBc | 43.260 dBc |
+| `sfdr_nyq` at tt, fundamental | 105.611 mV | 105.549 mV |
+| `sfdr_nyq` at tt, power | 21.279 mW | 21.270 mW |
+
+The saving of about 17% comes with an SFDR shift of 0.04 dB, twice the
+whole difference between reltol 1e-4 and 1e-5, and a 0.06% shift of the
+fundamental.
