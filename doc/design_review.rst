@@ -89,10 +89,11 @@ The findings of the first review are listed in the table below.
        net.
      - Serious
      - None in sign-off. The array was extracted once with resistance
-       outside CI and its crossing and INL figures compared with the
-       capacitance-only ones.
-     - Design note Resistance extraction of the array, and the layout
-       script's print-out of each net's length per layer.
+       outside CI. The comparison found a VSS drop, now fixed, and a
+       crossing spread of 18.1 ps against 1.3 ps, because the padding runs
+       in series ahead of the thermometer trees. That case is open.
+     - Design notes Resistance extraction of the array and Array VSS drop.
+       The leaf delay is listed in ``signoff/pending``.
    * - Minor
      - The ramp's code error had no LSB definition.
      - Minor

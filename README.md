@@ -63,36 +63,58 @@ meets this window.
 
 ## 3 Results
 
-All figures in the table below come from one run of `signoff run
-signoff/khavo.toml`, the run that `make test` makes, on the schematic with
-junction areas and estimated wire loads. Each row names its bench, and a
-corner where the row is not set reads "not run". INL and DNL are the worst
-of 20 mismatch samples at each corner.
+All figures in the table below come from one clean run of `.ci/run` on
+commit 46f3335, which makes `signoff run signoff/khavo.toml` and `signoff run
+signoff/khavo_array.toml`. Every whole-DAC bench and the linearity bench
+simulate the array's capacitance extraction, with the bias, latches,
+termination and clock buffers as schematics with junction areas and
+estimated wire loads. The output resistance and unit current come from the
+schematic unit cell and bias. Signoff's own table labels the whole-DAC rows
+"schematic" because those other blocks are schematics. Each row names its
+bench, and a corner where the row is not set reads "not run". INL and DNL are
+the worst of 20 mismatch samples at each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Ramp code error (`ramp`) | at most 0.5 LSB | 0.0007 LSB | 0.0008 LSB | 0.0007 LSB |
-| SFDR at 5/128 fs (`sfdr_lf`) | at least 44 dBc | 47.11 dBc | 47.11 dBc | 47.12 dBc |
-| SFDR at 61/128 fs (`sfdr_nyq`) | at least 38 dBc | 43.23 dBc | 43.23 dBc | 43.23 dBc |
-| Full-scale settling (`settle`) | at most 1.2 ns | not run | 0.89 ns | not run |
-| INL (`linearity`) | at most 0.25 LSB | 0.054 LSB | 0.067 LSB | 0.045 LSB |
-| DNL (`linearity`) | at most 0.2 LSB | 0.057 LSB | 0.069 LSB | 0.047 LSB |
-| Unit-cell output resistance (`rout`) | at least 500 kohm | 56.3 Mohm | 77.1 Mohm | 28.6 Mohm |
-| Crossing spread (`crossing`) | at most 10 ps | 0.88 ps | 1.03 ps | 0.86 ps |
-| Turn-on against turn-off (`crossing`) | at most 20 ps | 0.97 ps | 1.11 ps | 0.95 ps |
-| CLK edge to output crossing (`crossing`) | at least 0 ps | 523 ps | 683 ps | 448 ps |
-| Supply power at 61/128 fs (`sfdr_nyq`) | at most 30 mW | 18.9 mW | not run | not run |
-| Full scale per side (`ramp`) | 140 to 180 mV | 162.2 mV | 161.6 mV | 160.1 mV |
-| Latency and polarity (`ramp`) | 1 cycle, rising | 1, rising | 1, rising | 1, rising |
-| Code during reset (`ramp`) | 31.5 to 32.5 | 32.00 | 32.00 | 32.00 |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Ramp code error (`ramp`) | at most 0.5 LSB | extracted array | 0.0078 LSB | 0.0080 LSB | 0.0077 LSB |
+| SFDR at 5/128 fs (`sfdr_lf`) | at least 44 dBc | extracted array | 47.09 dBc | 47.09 dBc | 47.10 dBc |
+| SFDR at 61/128 fs (`sfdr_nyq`) | at least 38 dBc | extracted array | 43.23 dBc | 43.24 dBc | 43.23 dBc |
+| Full-scale settling (`settle`) | at most 1.2 ns | extracted array | not run | 1.012 ns | not run |
+| INL (`linearity`) | at most 0.25 LSB | extracted array | 0.047 LSB | 0.056 LSB | 0.039 LSB |
+| DNL (`linearity`) | at most 0.2 LSB | extracted array | 0.050 LSB | 0.060 LSB | 0.042 LSB |
+| Unit-cell output resistance (`rout`) | at least 500 kohm | schematic | 64.3 Mohm | 77.6 Mohm | 35.5 Mohm |
+| Unit-cell current (`rout`) | 97 to 103 uA | schematic | 100.26 uA | 99.48 uA | 101.79 uA |
+| Crossing spread, whole DAC (`crossing`) | at most 10 ps | extracted array | 2.37 ps | 2.76 ps | 2.02 ps |
+| Crossing spread, array alone (array `crossing`) | at most 10 ps | extracted array | 2.34 ps | 2.71 ps | 2.03 ps |
+| Turn-on against turn-off (`crossing`) | at most 20 ps | extracted array | 1.11 ps | 1.09 ps | 1.16 ps |
+| CLK edge to output crossing (`crossing`) | at least 0 ps | extracted array | 600 ps | 770 ps | 518 ps |
+| Supply power at 61/128 fs (`sfdr_nyq`) | at most 30 mW | extracted array | 21.4 mW | not run | not run |
+| Full scale per side (`ramp`) | 140 to 180 mV | extracted array | 157.9 mV | 164.3 mV | 151.4 mV |
+| Latency and polarity (`ramp`) | 1 cycle, rising | extracted array | 1, rising | 1, rising | 1, rising |
+| Code during reset (`ramp`) | 31.5 to 32.5 | extracted array | 32.00 | 32.00 | 32.00 |
+| First period after a full-scale step (`settle`) | at most 0.5 LSB | extracted array | not run | 0.012 LSB | not run |
 
-The ideal held 6-bit tone reads 47.09 and 43.22 dBc, so on the schematic the
-SFDR is set by the quantizer. The rows that the specification sets on the
-extracted array (SFDR, settling and crossing spread) are judged here on the
-schematic with estimated wire loads, because the array is not drawn yet. The
-real-number model and the decoder's testbench, reset test and flow are not
-built yet, so their rows are open (see `signoff/pending`). The logic's own
-power is not in the power figure, because d_cosim does not simulate it.
+The ideal held 6-bit tone reads 47.09 and 43.22 dBc, so the SFDR is still set
+by the quantizer with the array extracted. The crossing bench also prints the
+difference between a toggle after a long hold and one after a one-period
+hold, which no row bounds: 2.70, 3.82 and 2.06 ps at tt, ss_cold and ff_hot.
+The stretch rows are met (43.24 dBc at 61/128 fs at ss_cold, spread at most
+2.76 ps). The real-number model and the decoder's testbench, reset test and
+flow are not built yet, so their rows are open (see `signoff/pending`), and
+`signoff run signoff/khavo.toml` ends with SIGNOFF OPEN. The logic's own power
+is not in the power figure, because d_cosim does not simulate it.
+
+One resistance extraction of the array, run outside CI, reads a crossing
+spread of 18.1 ps at ss_cold against 1.3 ps with capacitance only, because
+the padding that levels the data nets' capacitance sits in series ahead of
+the thermometer trees. The crossing rows above are therefore not final until
+the padding is redrawn (`doc/notes/array_rc_extraction.md`, and the row
+`array_leaf_delay` in `signoff/pending`).
+
+The drawn array passes DRC in the kit's KLayout deck and in Magic with no
+error, matches its schematic in LVS, and covers 21,740 um2 (signoff's area
+from the LVS check, trim stubs and padding strip included).
+`signoff run signoff/khavo_array.toml` ends with SIGNOFF PASS.
 
 ## 4 Layout
 
@@ -133,4 +155,8 @@ make array-caps    # extracted capacitance of the twenty data nets
 make test          # SFDR script tests, then signoff run on every configuration
 ```
 
-`.ci/run` installs what is missing and runs `make test`.
+`.ci/run` installs what is missing and runs `make test`. On the 8 cores of
+this machine `.ci/run` took 26 minutes of wall time and 155 CPU minutes with
+the array extracted. On 2 cores it is estimated at about an hour (design
+note Bench CPU time). `make` runs its three transients side by side, one
+core each, and each took 10 to 12 minutes in that run.

@@ -63,7 +63,7 @@ notes at tt.
 | `settle` | 215.5 ns, one step, 5 ps | 10 min at ss_cold | 241.5 ns, both steps, xtrtol 7, 20 ps | 3.7 min at ss_cold (222 s) |
 | `crossing` | 122 ns, 20 toggles, 5 ps | 7.0 min | 135.1 ns, 40 toggles, 10 ps | 1.8 min (106 s), 2.7 min at ss_cold |
 | array `crossing` | not built | | 95.1 ns, 20 toggles, 10 ps | 1.4 min (87 s), 1.8 min at ss_cold, 1.6 min at ff_hot |
-| `linearity`, one sample | whole core | 1.75 min (105 s) | bias, array, termination, latches | 0.9 min (55 s) |
+| `linearity`, one sample | whole core | 1.75 min (105 s) | bias, array, termination, held latches, sources altered in place | 0.16 min (9.4 s, alone) |
 | `rout` | 0.6 V off gate | 1 s | held latch as driver | 1 s |
 
 `make` runs `ramp`, `sfdr_lf` and `sfdr_nyq` at tt side by side, one core
@@ -73,12 +73,49 @@ the three, with no other run of this work on the machine (load average
 about 3). Run one after another with the earlier settings it took over half
 an hour.
 
-## 4 Open
+## 4 Whole CI run
 
-The linearity sample stays near 0.9 minutes against the 0.4 minutes
-budgeted, because `reset` parses the kit's models again for every code (see
-the design note Linearity from operating points). The settling run takes
-3.7 minutes at ss_cold against 3, because both steps are held 100 ns so
-that a slow bias tail shows. The long transients sit just under 5 minutes
-on the schematic, and the drawn array will add about 20% in devices. The
-whole CI's CPU time is taken from one full run and is not given here.
+One clean run of `.ci/run` on commit 46f3335, with an empty HOME and
+`/usr/bin/time -v` around it, took 25.8 minutes of wall time and 9,285 s of
+CPU time (154.8 CPU minutes), user and system together, on the 8 cores. The
+array was extracted in every whole-DAC and linearity run, and signoff ran up
+to eight ngspice runs at once. One unrelated ngspice run (the resistance
+extraction comparison of the array) shared the machine throughout. The
+table below gives each bench's runs from the same run, timed from each run
+folder's first and last write, so model loading and the post script are
+included.
+
+| Bench | Runs | Each | All runs |
+|---|---|---|---|
+| `ramp` | 3 corners | 11.8 to 12.3 min | 36.2 min |
+| `sfdr_lf` | 3 corners | 11.7 to 12.3 min | 36.0 min |
+| `sfdr_nyq` | 3 corners | 9.8 to 12.8 min | 34.5 min |
+| `settle` | ss_cold | 7.3 min | 7.3 min |
+| `crossing` | 3 corners | 3.7 to 3.9 min | 11.4 min |
+| `linearity` | 60 samples | 0.3 to 1.8 min | 36.6 min |
+| `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min |
+| array `crossing` | 3 corners | 2.9 to 3.0 min | 8.8 min |
+
+The sum is larger than the measured CPU time because a run folder's times
+include waits for the processor. The whole run is 3% over the 150 CPU
+minutes budgeted. The same crossing deck took 2.8 minutes of wall time alone
+on the machine against 3.7 to 3.9 minutes here, so runs slow down by about
+1.4 times when eight share the machine. A 2-core machine runs two at a time
+and should see close to the lone figures, about 110 CPU minutes, which is
+about 55 minutes of wall time, inside CI's 120 minutes.
+
+The extracted array costs most of the rise from the schematic figures of
+section 3: it holds 640 devices (each finger of the source and cascode is
+its own device, and the 40 dummy cells add 160) and 1,847 capacitors,
+against 320 devices on the schematic.
+
+## 5 Open
+
+The whole run is 3% over its budget of 150 CPU minutes on 8 cores. The
+linearity deck no longer resets for each code, but a sample with the array
+extracted still took 0.5 minutes alone on the machine (`signoff sim
+signoff/khavo.toml linearity --corner tt --samples 0`, 30.5 s of user time
+with the extraction) against 0.4 minutes budgeted. The settling run holds
+both steps for 100 ns so that a slow bias tail shows. Device bypass would
+save about 17% but moves the SFDR by 0.04 dB (design note Transient step and
+tolerance), so it is not used.

@@ -82,7 +82,8 @@ The array's own crossing bench takes the same step. Every delay moves by
 
 The tone at 61/128 fs was run once more at tt with the chosen settings
 (xtrtol 7, 50 ps step) at reltol 1e-5, against the same settings at reltol
-1e-4. The two agree within 0.02 dB, inside the 0.3 dB that the plan allows.
+1e-4. The two agree within 0.02 dB, inside the 0.3 dB that the Khavo
+Architecture, section 9, allows.
 
 | Figure | reltol 1e-4 | reltol 1e-5 |
 |---|---|---|
