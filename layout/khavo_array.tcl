@@ -1435,10 +1435,13 @@ for {set number 1} {$number <= 10} {incr number} {
     lappend nets SWP$number SWN$number
 }
 
-# Ports at the ends of the padding
-dict for {net spot} $port_spots {
-    lassign $spot x y layer
-    pin $net $layer $x $y
+# Ports at the trunk tops. The padding and trim stubs hang beyond them as
+# dead ends, so they load every net alike without adding series resistance
+# ahead of the tree.
+dict for {number top} $trunk_tops {
+    lassign $top zone slot peel x_p y_p x_n y_n
+    pin SWP$number metal2 $x_p [expr {$y_p - 0.3}]
+    pin SWN$number metal2 $x_n [expr {$y_n - 0.3}]
 }
 #-------------------------------------------------------------------------------
 # Shield check
