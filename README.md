@@ -63,8 +63,9 @@ meets this window.
 
 ## 3 Results
 
-All figures in the table below come from one clean run of `.ci/run` on
-commit 46f3335, which makes `signoff run signoff/khavo.toml` and `signoff run
+All figures in the table below come from a clean run of `.ci/run` on
+commit a8355e6 (a run on commit 46f3335, before the data ports moved to the
+trunk tops, gave the same figures), which makes `signoff run signoff/khavo.toml` and `signoff run
 signoff/khavo_array.toml`. Every whole-DAC bench and the linearity bench
 simulate the array's capacitance extraction, with the bias, latches,
 termination and clock buffers as schematics with junction areas and
@@ -156,7 +157,8 @@ make test          # SFDR script tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`. On the 8 cores of
-this machine `.ci/run` took 26 minutes of wall time and 155 CPU minutes with
-the array extracted. On 2 cores it is estimated at about an hour (design
-note Bench CPU time). `make` runs its three transients side by side, one
-core each, and each took 10 to 12 minutes in that run.
+this machine two runs of `.ci/run` with the array extracted took 26 and 37
+minutes of wall time and 155 and 214 CPU minutes. On 2 cores it is
+estimated at one to one and a half hours (design note Bench CPU time).
+`make` runs its three transients side by side, one core each, and each took
+10 to 16 minutes in those runs.

@@ -17,8 +17,8 @@ binary pair takes the top-left and bottom-right corner quads, which lie next
 to the fill-in rows. A dummy ring of one cell surrounds the core and the two
 fill-in rows. The supply straps, IOUTP and IOUTN leave on the right side, where
 VSS and VDD also run on metal5, so that a second sub-DAC can join on that
-side. The data ports sit at the top of a padding strip above the ring, where
-the latches will be placed.
+side. The data ports sit at the top of the trunks, at the foot of a padding
+strip above the ring, and the latches will be placed above that strip.
 
 The placement of the segments is given in the table below, with quads counted
 from the bottom-left quad (0, 0).
@@ -43,7 +43,7 @@ The ports of the array are listed in the table below.
 
 | Port | Layer | Place |
 |---|---|---|
-| SWP1 to SWP10, SWN1 to SWN10 | metal2 or metal3 | Top of each padding column |
+| SWP1 to SWP10, SWN1 to SWN10 | metal2 | Top of each trunk, 0.3 um below its turn into the padding |
 | VDD, VBN, VCN | metal2 | Top of the strap column, x = 66.0 to 69.0 um |
 | VSS | metal5 | x = 64.5 um on the right VSS bus, at y = -10, 15, 40, 65 and 88 um |
 | IOUTP, IOUTN | metal4 | Right edge, y = 34.5 and 32.5 um |
@@ -98,7 +98,7 @@ The padding sits in a strip above the ring. Each pair turns off its trunk top
 towards its own column, the outermost trunk first, so that no run crosses
 another. In its column it climbs a metal2 serpentine of vertical legs on a
 1.2 um pitch and then a metal3 serpentine of horizontal legs on a 2.1 um
-pitch, both with their shields, and rises to its port. Neighbouring columns
+pitch, both with their shields, and ends in a rise. Neighbouring columns
 keep 0.8 um apart, so that their shields never meet. The column of each net
 is set in the script, and the script sizes the serpentines to one metal2 and
 one metal3 target, which the longest net with its own shortest padding sets.
@@ -113,6 +113,14 @@ sideways on metal3 above the shield of its pair's last run and rises on
 metal2 into free space above the strip. The stubs are set from
 `make array-caps` and must be set again whenever the trees change, although
 the padding itself follows any change of the trees.
+
+The port of each data net is labelled at its trunk top, where the padding
+leaves it, so the padding and the trim stub hang beyond the port as dead
+ends. They add the same capacitance to every net without putting their
+resistance between the latch and the tree. With the ports at the ends of the
+padding, a resistance extraction put the thermometer segments about 20 ps of
+Elmore delay behind the binary ones (design note Resistance extraction of
+the array).
 
 ## 4 VSS Mesh
 

@@ -66,7 +66,24 @@ none, so the thermometer gates see the padding's resistance in front of the
 whole net's capacitance. Within one segment the gates lie within 1.6 ps of
 each other.
 
-## 4 Decision
+## 4 Fix
+
+The data ports are now labelled at the trunk tops, so the padding and the
+trim stubs hang beyond the port as dead ends (commit a8355e6). The
+capacitance-only netlist is unchanged, with every net one node, and LVS still
+matches. The table below gives the Elmore delay from each port to its switch
+gates in the resistance extraction, before and after the move (5 fF per
+gate, the latch not included).
+
+| Nets | Ports at the padding ends (commit 0e8da5d) | Ports at the trunk tops (commit a8355e6) |
+|---|---|---|
+| T1 to T4 | 32.5 to 34.4 ps | 8.9 to 9.4 ps |
+| T5 to T7 | 28.8 to 31.3 ps | 9.0 to 10.4 ps |
+| B2, B1, B0 | 10.2 to 13.1 ps | 8.8 to 12.2 ps |
+
+RC_CROSSING
+
+## 5 Decision
 
 The spread differs by 16.7 ps between the two extractions, well past the
 2 ps at which the Khavo Architecture, section 8, moves the array to resistance extraction.

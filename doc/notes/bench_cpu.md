@@ -75,34 +75,40 @@ an hour.
 
 ## 4 Whole CI run
 
-One clean run of `.ci/run` on commit 46f3335, with an empty HOME and
-`/usr/bin/time -v` around it, took 25.8 minutes of wall time and 9,285 s of
-CPU time (154.8 CPU minutes), user and system together, on the 8 cores. The
-array was extracted in every whole-DAC and linearity run, and signoff ran up
-to eight ngspice runs at once. One unrelated ngspice run (the resistance
-extraction comparison of the array) shared the machine throughout. The
-table below gives each bench's runs from the same run, timed from each run
-folder's first and last write, so model loading and the post script are
-included.
+Two clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
+around them, are given below. Their figures are identical, because the
+second commit only moved the data port labels. The array was extracted in
+every whole-DAC and linearity run, signoff ran up to eight ngspice runs at
+once, and in both runs one unrelated ngspice run (a resistance extraction
+comparison of the array) shared the machine throughout.
 
-| Bench | Runs | Each | All runs |
-|---|---|---|---|
-| `ramp` | 3 corners | 11.8 to 12.3 min | 36.2 min |
-| `sfdr_lf` | 3 corners | 11.7 to 12.3 min | 36.0 min |
-| `sfdr_nyq` | 3 corners | 9.8 to 12.8 min | 34.5 min |
-| `settle` | ss_cold | 7.3 min | 7.3 min |
-| `crossing` | 3 corners | 3.7 to 3.9 min | 11.4 min |
-| `linearity` | 60 samples | 0.3 to 1.8 min | 36.6 min |
-| `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min |
-| array `crossing` | 3 corners | 2.9 to 3.0 min | 8.8 min |
+| Commit | Wall time | CPU time, user and system |
+|---|---|---|
+| 46f3335 | 25.8 min | 154.8 min (9,285 s) |
+| a8355e6 | 36.6 min | 213.7 min (12,825 s) |
 
-The sum is larger than the measured CPU time because a run folder's times
-include waits for the processor. The whole run is 3% over the 150 CPU
-minutes budgeted. The same crossing deck took 2.8 minutes of wall time alone
-on the machine against 3.7 to 3.9 minutes here, so runs slow down by about
-1.4 times when eight share the machine. A 2-core machine runs two at a time
-and should see close to the lone figures, about 110 CPU minutes, which is
-about 55 minutes of wall time, inside CI's 120 minutes.
+The table below gives each bench's runs, timed from each run folder's first
+and last write, so model loading and the post script are included.
+
+| Bench | Runs | Each, 46f3335 | All, 46f3335 | Each, a8355e6 | All, a8355e6 |
+|---|---|---|---|---|---|
+| `ramp` | 3 corners | 11.8 to 12.3 min | 36.2 min | 15.5 to 16.1 min | 47.5 min |
+| `sfdr_lf` | 3 corners | 11.7 to 12.3 min | 36.0 min | 15.9 to 16.3 min | 48.2 min |
+| `sfdr_nyq` | 3 corners | 9.8 to 12.8 min | 34.5 min | 14.7 to 16.2 min | 46.5 min |
+| `settle` | ss_cold | 7.3 min | 7.3 min | 9.6 min | 9.6 min |
+| `crossing` | 3 corners | 3.7 to 3.9 min | 11.4 min | 7.1 to 7.5 min | 21.7 min |
+| `linearity` | 60 samples | 0.3 to 1.8 min | 36.6 min | 0.2 to 2.1 min | 48.3 min |
+| `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min | 1 s | 0.1 min |
+| array `crossing` | 3 corners | 2.9 to 3.0 min | 8.8 min | 4.2 to 4.4 min | 12.8 min |
+
+The same work took 38% more CPU time in the second run, so the time on this
+shared machine varies far more than the budget's margin. Both runs are over
+the 150 CPU minutes budgeted. The crossing deck took 2.8 minutes of wall time
+alone on the machine against 3.7 to 7.5 minutes in these runs, so runs slow
+down by 1.3 to 2.7 times when eight share the machine. A 2-core machine runs
+two at a time and should see close to the lone figures, estimated at 110 to
+150 CPU minutes, which is about one to one and a half hours of wall time,
+inside CI's 120 minutes but without a wide margin.
 
 The extracted array costs most of the rise from the schematic figures of
 section 3: it holds 640 devices (each finger of the source and cascode is
@@ -111,7 +117,7 @@ against 320 devices on the schematic.
 
 ## 5 Open
 
-The whole run is 3% over its budget of 150 CPU minutes on 8 cores. The
+The whole run is over its budget of 150 CPU minutes on 8 cores. The
 linearity deck no longer resets for each code, but a sample with the array
 extracted still took 0.5 minutes alone on the machine (`signoff sim
 signoff/khavo.toml linearity --corner tt --samples 0`, 30.5 s of user time
