@@ -88,12 +88,13 @@ The findings of the first review are listed in the table below.
      - Capacitance-only extraction shows no skew between the leaves of one
        net.
      - Serious
-     - None in sign-off. The array was extracted once with resistance
-       outside CI. The comparison found a VSS drop, now fixed, and a
-       crossing spread of 18.1 ps against 1.3 ps, because the padding runs
-       in series ahead of the thermometer trees. That case is open.
+     - None in sign-off. The array was extracted with resistance outside
+       CI. The comparison found a VSS drop of up to 28 mV and a spread of
+       18.1 ps from padding in series ahead of the thermometer trees. The
+       VSS mesh was rebuilt and the ports moved to the trunk tops, after
+       which the spread reads 2.64 ps with resistance against 2.71 ps
+       without.
      - Design notes Resistance extraction of the array and Array VSS drop.
-       The leaf delay is listed in ``signoff/pending``.
    * - Minor
      - The ramp's code error had no LSB definition.
      - Minor

@@ -105,12 +105,11 @@ flow are not built yet, so their rows are open (see `signoff/pending`), and
 `signoff run signoff/khavo.toml` ends with SIGNOFF OPEN. The logic's own power
 is not in the power figure, because d_cosim does not simulate it.
 
-One resistance extraction of the array, run outside CI, reads a crossing
-spread of 18.1 ps at ss_cold against 1.3 ps with capacitance only, because
-the padding that levels the data nets' capacitance sits in series ahead of
-the thermometer trees. The crossing rows above are therefore not final until
-the padding is redrawn (`doc/notes/array_rc_extraction.md`, and the row
-`array_leaf_delay` in `signoff/pending`).
+The array was also extracted with resistance, outside CI. At ss_cold its own
+crossing bench reads a spread of 2.64 ps with resistance against 2.71 ps
+with capacitance only, and a DC run at tt reads a full scale of 156.20 mV
+against 157.95 mV, so sign-off keeps the capacitance-only extraction
+(`doc/notes/array_rc_extraction.md`).
 
 The drawn array passes DRC in the kit's KLayout deck and in Magic with no
 error, matches its schematic in LVS, and covers 21,740 um2 (signoff's area
