@@ -93,6 +93,7 @@ test: test-scripts signoff
 
 test-scripts:
 	$(TCLSH) tests/sfdr_test.tcl
+	$(TCLSH) tests/net_caps_test.tcl
 
 # Every configuration runs whole; the last line of each is its verdict.
 signoff: build

@@ -30,12 +30,17 @@ while {[gets $file line] >= 0} {
 }
 close $file
 
+# A data net with no capacitor means a renamed or missing port, never 0 fF.
 set lowest {}
 set highest {}
 foreach pole {SWP SWN} {
     for {set number 1} {$number <= 10} {incr number} {
         set net $pole$number
-        set femto [expr {[dict exists $total $net] ? [dict get $total $net] * 1e15 : 0.0}]
+        if {![dict exists $total $net]} {
+            puts stderr "net_caps: no capacitance on $net in $path"
+            exit 1
+        }
+        set femto [expr {[dict get $total $net] * 1e15}]
         puts [format "%-6s %8.2f fF" $net $femto]
         if {$lowest eq {} || $femto < $lowest} {set lowest $femto}
         if {$highest eq {} || $femto > $highest} {set highest $femto}

@@ -152,7 +152,7 @@ KLayout and the SKY130 kit under `$PDK_ROOT`.
 make               # typical whole-DAC simulations side by side: ramp, sfdr_lf, sfdr_nyq
 make layout        # the array's GDS under build/layout, with each tree net's length
 make array-caps    # extracted capacitance of the twenty data nets
-make test          # SFDR script tests, then signoff run on every configuration
+make test          # script tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`. On the 8 cores of
