@@ -22,6 +22,7 @@ MAGIC          = magic
 MAGICRC        = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON         = $(or $(PYTHON_EXE),python3)
 ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
+ARRAY_NETLIST  = $(BUILD)/layout/khavo_array.spice
 
 .PHONY: all build rtl stimulus layout array-caps test test-scripts signoff $(TYPICAL)
 
@@ -68,7 +69,7 @@ $(BUILD)/stimulus/%.spice: scripts/stimulus.tcl
 # Array layout
 #-------------------------------------------------------------------------------
 
-layout: $(ARRAY_GDS)
+layout: $(ARRAY_GDS) $(ARRAY_NETLIST)
 
 # The script prints every tree net's drawn length per layer into the log.
 $(ARRAY_GDS): layout/khavo_array.tcl
@@ -76,6 +77,12 @@ $(ARRAY_GDS): layout/khavo_array.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/khavo_array.tcl \
 	    > $(BUILD)/layout/khavo_array.log 2>&1 || (cat $(BUILD)/layout/khavo_array.log; exit 1)
 	grep '^length' $(BUILD)/layout/khavo_array.log
+
+# Merged fingers for the simulations, checked against the schematic by signoff
+$(ARRAY_NETLIST): $(ARRAY_GDS) layout/khavo_array_extract.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/khavo_array_extract.tcl \
+	    > $(BUILD)/layout/khavo_array_extract.log 2>&1 || (cat $(BUILD)/layout/khavo_array_extract.log; exit 1)
+	grep -q '^.ends' $@
 
 # Extracted capacitance of the twenty data nets
 array-caps: layout
