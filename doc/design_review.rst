@@ -255,8 +255,8 @@ The review of the first circuit raised the cases listed in the table below.
      - trtol is restored under XSPICE, the step cap and warm-up are
        shortened, the crossing bench is rescheduled and the linearity deck
        drops the clock tree, buffers and logic.
-     - The design note Bench CPU time, per bench. The whole CI's CPU time
-       is taken from one full run.
+     - The design note Bench CPU time, per bench. The whole CI on ac17a70
+       took 138 CPU minutes.
 
 5 Review of the array layout plan
 =================================
@@ -278,9 +278,12 @@ raised the cases listed in the table below.
        array's own configuration, would take 330 to 410 CPU minutes, past
        120 minutes on two cores.
      - Serious
-     - The levers of the first-circuit item C6, and a linearity deck that
-       alters its sources in place instead of reparsing the models.
-     - Design note Bench CPU time, from one whole CI run.
+     - The levers of the first-circuit item C6, a linearity deck that
+       alters its sources in place instead of reparsing the models, and
+       the project's own extraction of the array with the fingers of each
+       device merged, which signoff checks against the schematic.
+     - Design note Bench CPU time, from the whole CI run on ac17a70
+       (138 CPU minutes).
    * - L2
      - Quad centres 2, 4 or 6 pitches from the centre gave data nets of
        different lengths, about 8 fF apart.
@@ -288,7 +291,7 @@ raised the cases listed in the table below.
      - Every data net is padded to one length on each layer, each pair
        runs between VSS shields, and a small trim table from the
        capacitance extraction levels the rest. The twenty nets agree
-       within 0.12 fF.
+       within 0.44 fF (82.17 to 82.62 fF).
      - ``khavo_array`` row ``crossing_spread``, ``make array-caps``, and
        the design note Array data net capacitance.
    * - L3

@@ -64,32 +64,33 @@ meets this window.
 ## 3 Results
 
 All figures in the table below come from a clean run of `.ci/run` on
-commit a8355e6 (a run on commit 46f3335, before the data ports moved to the
-trunk tops, gave the same figures), which makes `signoff run signoff/khavo.toml` and `signoff run
+commit ac17a70, which makes `signoff run signoff/khavo.toml` and `signoff run
 signoff/khavo_array.toml`. Every whole-DAC bench and the linearity bench
-simulate the array's capacitance extraction, with the bias, latches,
-termination and clock buffers as schematics with junction areas and
-estimated wire loads. The output resistance and unit current come from the
-schematic unit cell and bias. Signoff's own table labels the whole-DAC rows
-"schematic" because those other blocks are schematics. Each row names its
-bench, and a corner where the row is not set reads "not run". INL and DNL are
-the worst of 20 mismatch samples at each corner.
+simulate the array's capacitance extraction, made by
+`layout/khavo_array_extract.tcl` with the fingers of each device merged and
+checked by signoff against the schematic. The bias, latches, termination and
+clock buffers are schematics with junction areas and estimated wire loads.
+The output resistance and unit current come from the schematic unit cell and
+bias. Signoff's own table labels the whole-DAC rows "schematic" because those
+other blocks are schematics. Each row names its bench, and a corner where the
+row is not set reads "not run". INL and DNL are the worst of 20 mismatch
+samples at each corner.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Ramp code error (`ramp`) | at most 0.5 LSB | extracted array | 0.0078 LSB | 0.0080 LSB | 0.0077 LSB |
-| SFDR at 5/128 fs (`sfdr_lf`) | at least 44 dBc | extracted array | 47.09 dBc | 47.09 dBc | 47.10 dBc |
-| SFDR at 61/128 fs (`sfdr_nyq`) | at least 38 dBc | extracted array | 43.23 dBc | 43.24 dBc | 43.23 dBc |
+| SFDR at 5/128 fs (`sfdr_lf`) | at least 44 dBc | extracted array | 47.10 dBc | 47.10 dBc | 47.10 dBc |
+| SFDR at 61/128 fs (`sfdr_nyq`) | at least 38 dBc | extracted array | 43.24 dBc | 43.20 dBc | 43.23 dBc |
 | Full-scale settling (`settle`) | at most 1.2 ns | extracted array | not run | 1.012 ns | not run |
-| INL (`linearity`) | at most 0.25 LSB | extracted array | 0.047 LSB | 0.056 LSB | 0.039 LSB |
-| DNL (`linearity`) | at most 0.2 LSB | extracted array | 0.050 LSB | 0.060 LSB | 0.042 LSB |
+| INL (`linearity`) | at most 0.25 LSB | extracted array | 0.043 LSB | 0.051 LSB | 0.036 LSB |
+| DNL (`linearity`) | at most 0.2 LSB | extracted array | 0.046 LSB | 0.055 LSB | 0.040 LSB |
 | Unit-cell output resistance (`rout`) | at least 500 kohm | schematic | 64.3 Mohm | 77.6 Mohm | 35.5 Mohm |
 | Unit-cell current (`rout`) | 97 to 103 uA | schematic | 100.26 uA | 99.48 uA | 101.79 uA |
 | Crossing spread, whole DAC (`crossing`) | at most 10 ps | extracted array | 2.37 ps | 2.76 ps | 2.02 ps |
 | Crossing spread, array alone (array `crossing`) | at most 10 ps | extracted array | 2.34 ps | 2.71 ps | 2.03 ps |
 | Turn-on against turn-off (`crossing`) | at most 20 ps | extracted array | 1.11 ps | 1.09 ps | 1.16 ps |
 | CLK edge to output crossing (`crossing`) | at least 0 ps | extracted array | 600 ps | 770 ps | 518 ps |
-| Supply power at 61/128 fs (`sfdr_nyq`) | at most 30 mW | extracted array | 21.4 mW | not run | not run |
+| Supply power at 61/128 fs (`sfdr_nyq`) | at most 30 mW | extracted array | 21.36 mW | not run | not run |
 | Full scale per side (`ramp`) | 140 to 180 mV | extracted array | 157.9 mV | 164.3 mV | 151.4 mV |
 | Latency and polarity (`ramp`) | 1 cycle, rising | extracted array | 1, rising | 1, rising | 1, rising |
 | Code during reset (`ramp`) | 31.5 to 32.5 | extracted array | 32.00 | 32.00 | 32.00 |
@@ -99,7 +100,7 @@ The ideal held 6-bit tone reads 47.09 and 43.22 dBc, so the SFDR is still set
 by the quantizer with the array extracted. The crossing bench also prints the
 difference between a toggle after a long hold and one after a one-period
 hold, which no row bounds: 2.70, 3.82 and 2.06 ps at tt, ss_cold and ff_hot.
-The stretch rows are met (43.24 dBc at 61/128 fs at ss_cold, spread at most
+The stretch rows are met (43.20 dBc at 61/128 fs at ss_cold, spread at most
 2.76 ps). The real-number model and the decoder's testbench, reset test and
 flow are not built yet, so their rows are open (see `signoff/pending`), and
 `signoff run signoff/khavo.toml` ends with SIGNOFF OPEN. The logic's own power
@@ -150,14 +151,14 @@ KLayout and the SKY130 kit under `$PDK_ROOT`.
 
 ```
 make               # typical whole-DAC simulations side by side: ramp, sfdr_lf, sfdr_nyq
-make layout        # the array's GDS under build/layout, with each tree net's length
+make layout        # the array's GDS and its extraction under build/layout, with each tree net's length
 make array-caps    # extracted capacitance of the twenty data nets
 make test          # script tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`. On the 8 cores of
-this machine two runs of `.ci/run` with the array extracted took 26 and 37
-minutes of wall time and 155 and 214 CPU minutes. On 2 cores it is
-estimated at one to one and a half hours (design note Bench CPU time).
-`make` runs its three transients side by side, one core each, and each took
-10 to 16 minutes in those runs.
+this machine a clean run on commit ac17a70 took 22 minutes of wall time and
+138 CPU minutes. On 2 cores it is estimated at about one hour (design note
+Bench CPU time). `make` runs its three transients side by side, one core
+each, and each takes about 6 minutes alone on the machine and 10 minutes when
+eight runs share it.

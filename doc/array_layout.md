@@ -194,7 +194,10 @@ within 0.74 mV of the port.
 ## 6 Building
 
 `make layout` writes `build/layout/khavo_array.gds` and prints each tree net's
-length per layer, with its trim stub listed apart. The log also reports any
+length per layer, with its trim stub listed apart. It then extracts the
+flattened array with `layout/khavo_array_extract.tcl` into
+`build/layout/khavo_array.spice`, with the fingers of each device merged,
+which is the netlist that every whole-DAC bench simulates. The log also reports any
 padding that does not fit its column and any shield that reaches no VSS rail
 or strap, and neither may appear in a committed layout. `make array-caps`
 extracts the array with `signoff extract` and prints the total capacitance of

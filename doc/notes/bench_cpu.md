@@ -73,55 +73,84 @@ the three, with no other run of this work on the machine (load average
 about 3). Run one after another with the earlier settings it took over half
 an hour.
 
-## 4 Whole CI run
+## 4 Extraction of the array
 
-Two clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
-around them, are given below. Their figures are identical, because the
-second commit only moved the data port labels. The array was extracted in
-every whole-DAC and linearity run, signoff ran up to eight ngspice runs at
-once, and in both runs one unrelated ngspice run (a resistance extraction
-comparison of the array) shared the machine throughout.
+Signoff's own extraction of the drawn array writes every finger of the
+source and cascode as its own device and keeps the 160 dummy devices, so it
+held 640 devices against 320 on the schematic. ngspice expands each instance
+of a kit transistor with the 48 binned models of its subcircuit, and this
+expansion took 16 s of every whole-DAC run and most of each linearity
+sample. `layout/khavo_array_extract.tcl` extracts the flattened array in
+Magic with `ext2spice merge conservative`, so the fingers of one device
+become one instance with `m = 2` and the dummies two instances. The kit's
+mismatch term divides by sqrt(w l mult), so the script also sets `mult` to
+the value of `m`, and a merged pair draws the spread of two independent
+fingers. On 200 copies each at tt, `w = 8 l = 1.6` with `m = 2 mult = 2`
+gave a current spread of 1.05%, two separate fingers 1.06%, and `m = 2`
+alone 1.62%. Signoff checks the netlist against the schematic (`extracted`
+key) and found a unique match. The twenty data nets read the same
+capacitances as before (82.17 to 82.62 fF).
 
-| Commit | Wall time | CPU time, user and system |
+The table below compares single runs at tt with both netlists, two runs
+sharing the machine (load average 2 to 3).
+
+| Run | Signoff's extraction | Merged extraction |
 |---|---|---|
-| 46f3335 | 25.8 min | 154.8 min (9,285 s) |
-| a8355e6 | 36.6 min | 213.7 min (12,825 s) |
+| `sfdr_nyq`, CPU | 613 s | 359 s |
+| `sfdr_nyq`, SFDR at 61/128 fs | 43.244 dBc | 43.247 dBc |
+| `sfdr_nyq`, fundamental | 105.52 mV | 105.55 mV |
+| `sfdr_nyq`, tone delay | 602.64 ps | 602.83 ps |
+| `linearity` at tt, no mismatch, CPU | 50.6 s | 24.9 s |
+| `linearity` at tt, no mismatch, full scale | 157.818 mV | 157.818 mV |
+
+A profile of the first 61 ns of `sfdr_nyq` at tt with the merged netlist
+took 16 s for the subcircuit expansion, 6 s for parsing and 72 s for the
+transient, of which 54 s went on device evaluation. A quarter of the time
+points were rejected on truncation error, and a Newton limit of 30 in place
+of 10 changed none of them. Gear integration took 40% longer, and dropping
+the 441 zero-valued capacitors of the extraction saved nothing measurable,
+so neither is used. A linearity sample swept as one DC analysis, each bit
+a source following the code, needed gmin and source stepping at the segment
+changes and took longer than the 64 operating points, so the operating
+points stay.
+
+## 5 Whole CI run
+
+Three clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
+around them, are given below. The first two simulated signoff's extraction
+of the array and had one unrelated ngspice run sharing the machine
+throughout. The third simulated the merged extraction, and only short
+Icarus runs of other work shared the machine.
+
+| Commit | Array netlist | Wall time | CPU time, user and system |
+|---|---|---|---|
+| 46f3335 | signoff's extraction | 25.8 min | 154.8 min (9,285 s) |
+| a8355e6 | signoff's extraction | 36.6 min | 213.7 min (12,825 s) |
+| ac17a70 | merged extraction | 22.3 min | 137.9 min (8,275 s) |
 
 The table below gives each bench's runs, timed from each run folder's first
 and last write, so model loading and the post script are included.
 
-| Bench | Runs | Each, 46f3335 | All, 46f3335 | Each, a8355e6 | All, a8355e6 |
+| Bench | Runs | Each, a8355e6 | All, a8355e6 | Each, ac17a70 | All, ac17a70 |
 |---|---|---|---|---|---|
-| `ramp` | 3 corners | 11.8 to 12.3 min | 36.2 min | 15.5 to 16.1 min | 47.5 min |
-| `sfdr_lf` | 3 corners | 11.7 to 12.3 min | 36.0 min | 15.9 to 16.3 min | 48.2 min |
-| `sfdr_nyq` | 3 corners | 9.8 to 12.8 min | 34.5 min | 14.7 to 16.2 min | 46.5 min |
-| `settle` | ss_cold | 7.3 min | 7.3 min | 9.6 min | 9.6 min |
-| `crossing` | 3 corners | 3.7 to 3.9 min | 11.4 min | 7.1 to 7.5 min | 21.7 min |
-| `linearity` | 60 samples | 0.3 to 1.8 min | 36.6 min | 0.2 to 2.1 min | 48.3 min |
+| `ramp` | 3 corners | 15.5 to 16.1 min | 47.5 min | 9.0 to 9.8 min | 28.3 min |
+| `sfdr_lf` | 3 corners | 15.9 to 16.3 min | 48.2 min | 9.2 to 10.0 min | 28.8 min |
+| `sfdr_nyq` | 3 corners | 14.7 to 16.2 min | 46.5 min | 9.3 to 10.2 min | 29.0 min |
+| `settle` | ss_cold | 9.6 min | 9.6 min | 6.2 min | 6.2 min |
+| `crossing` | 3 corners | 7.1 to 7.5 min | 21.7 min | 3.9 to 4.1 min | 12.0 min |
+| `linearity` | 60 samples | 0.2 to 2.1 min | 48.3 min | 0.2 to 1.1 min | 29.3 min |
 | `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min | 1 s | 0.1 min |
-| array `crossing` | 3 corners | 2.9 to 3.0 min | 8.8 min | 4.2 to 4.4 min | 12.8 min |
+| array `crossing` | 3 corners | 4.2 to 4.4 min | 12.8 min | 2.4 to 2.7 min | 7.6 min |
 
-The same work took 38% more CPU time in the second run, so the time on this
-shared machine varies far more than the budget's margin. Both runs are over
-the 150 CPU minutes budgeted. The crossing deck took 2.8 minutes of wall time
-alone on the machine against 3.7 to 7.5 minutes in these runs, so runs slow
-down by 1.3 to 2.7 times when eight share the machine. A 2-core machine runs
-two at a time and should see close to the lone figures, estimated at 110 to
-150 CPU minutes, which is about one to one and a half hours of wall time,
-inside CI's 120 minutes but without a wide margin.
+The run on ac17a70 is inside the 150 CPU minutes budgeted. Runs slow down
+when eight share the machine: `sfdr_nyq` at tt took 6 minutes with two runs
+sharing and 9.6 minutes in the whole run. A 2-core machine runs two at a
+time, so the same work should take close to the lone figures, about 100 CPU
+minutes, which is about 50 minutes of wall time.
 
-The extracted array costs most of the rise from the schematic figures of
-section 3: it holds 640 devices (each finger of the source and cascode is
-its own device, and the 40 dummy cells add 160) and 1,847 capacitors,
-against 320 devices on the schematic.
+## 6 Open
 
-## 5 Open
-
-The whole run is over its budget of 150 CPU minutes on 8 cores. The
-linearity deck no longer resets for each code, but a sample with the array
-extracted still took 0.5 minutes alone on the machine (`signoff sim
-signoff/khavo.toml linearity --corner tt --samples 0`, 30.5 s of user time
-with the extraction) against 0.4 minutes budgeted. The settling run holds
-both steps for 100 ns so that a slow bias tail shows. Device bypass would
-save about 17% but moves the SFDR by 0.04 dB (design note Transient step and
-tolerance), so it is not used.
+The merged run leaves 12 CPU minutes for the model, the decoder's benches,
+its flow and their faults. Device bypass would save about 17% but moves the
+SFDR by 0.04 dB (design note Transient step and tolerance), so it is not
+used.
