@@ -14,6 +14,11 @@ RTL_TOP        = khavo_decoder_cosim
 RTL_SOURCES    = benches/khavo_decoder_cosim.sv rtl/khavo_decoder.sv
 RTL_IMAGE      = $(BUILD)/rtl/$(RTL_TOP).vvp
 
+MODEL_SOURCE   = model/khavo_dac_model.sv
+LOGIC_SOURCES  = rtl/khavo_decoder.sv $(MODEL_SOURCE)
+LOGIC_OUT      = $(BUILD)/logic
+LOGIC_BENCHES  = decoder_tb decoder_reset
+
 STIMULI        = ramp sfdr_lf sfdr_nyq settle
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stimulus/%.spice)
 TYPICAL        = ramp sfdr_lf sfdr_nyq
@@ -24,7 +29,7 @@ PYTHON         = $(or $(PYTHON_EXE),python3)
 ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
 ARRAY_NETLIST  = $(BUILD)/layout/khavo_array.spice
 
-.PHONY: all build rtl stimulus layout array-caps test test-scripts signoff $(TYPICAL)
+.PHONY: all build rtl stimulus layout array-caps test test-scripts signoff $(TYPICAL) $(LOGIC_BENCHES)
 
 #-------------------------------------------------------------------------------
 # Typical whole-DAC simulations
@@ -93,6 +98,18 @@ doc/khavo_array.png: $(ARRAY_GDS) scripts/array_png.py
 	$(PYTHON) scripts/array_png.py $(ARRAY_GDS) $@
 
 #-------------------------------------------------------------------------------
+# Logic benches
+#-------------------------------------------------------------------------------
+
+# Signoff runs these with LOGIC_OUT set to its own run folder.
+decoder_tb:    FIGURE = failures
+decoder_reset: FIGURE = unknown_outputs
+
+$(LOGIC_BENCHES):
+	$(TCLSH) scripts/logic_bench.tcl -out $(LOGIC_OUT) -top $@ -figure $(FIGURE) \
+	    benches/$@.sv $(LOGIC_SOURCES)
+
+#-------------------------------------------------------------------------------
 # Tests
 #-------------------------------------------------------------------------------
 
@@ -101,6 +118,7 @@ test: test-scripts signoff
 test-scripts:
 	$(TCLSH) tests/sfdr_test.tcl
 	$(TCLSH) tests/net_caps_test.tcl
+	$(TCLSH) tests/logic_bench_test.tcl
 
 # Every configuration runs whole; the last line of each is its verdict.
 signoff: build
