@@ -165,6 +165,7 @@ let inl_lsb = vecmax(abs((levels - levels[0]) / lsb - codes))
 let dnl_lsb = vecmax(abs((levels[1, 63] - levels[0, 62]) / lsb - 1))
 let lsb_mv = 1e3 * lsb
 let fullscale_mv = 1e3 * (levels[63] - levels[0]) / 2
+print levels > linearity.txt
 
 echo "inl_lsb = $&inl_lsb"
 echo "dnl_lsb = $&dnl_lsb"

@@ -26,6 +26,7 @@ set num_threads=1
 * A 50 ps step moves the band exit by over 100 ps, so the step stays at 20 ps.
 tran 5p 241.5n 0 20p uic
 let output = v(ioutp) - v(ioutn)
+wrdata settle.txt output
 
 *------------------------------------------------------------------------------
 * Steps from code 0 to 63 at edge 20 (41 ns) and back at edge 70 (141 ns)
