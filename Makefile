@@ -24,7 +24,7 @@ PYTHON         = $(or $(PYTHON_EXE),python3)
 ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
 ARRAY_NETLIST  = $(BUILD)/layout/khavo_array.spice
 
-.PHONY: all build rtl stimulus layout array-caps test test-scripts signoff $(TYPICAL)
+.PHONY: all build rtl stimulus layout array-caps flow test test-scripts signoff $(TYPICAL)
 
 #-------------------------------------------------------------------------------
 # Typical whole-DAC simulations
@@ -93,6 +93,14 @@ doc/khavo_array.png: $(ARRAY_GDS) scripts/array_png.py
 	$(PYTHON) scripts/array_png.py $(ARRAY_GDS) $@
 
 #-------------------------------------------------------------------------------
+# Decoder flow
+#-------------------------------------------------------------------------------
+
+# The stock flow on the decoder, run under build/flow, with its figures
+flow:
+	$(TCLSH) flow/flow.tcl
+
+#-------------------------------------------------------------------------------
 # Tests
 #-------------------------------------------------------------------------------
 
@@ -101,6 +109,7 @@ test: test-scripts signoff
 test-scripts:
 	$(TCLSH) tests/sfdr_test.tcl
 	$(TCLSH) tests/net_caps_test.tcl
+	$(TCLSH) tests/decoder_flow_test.tcl
 
 # Every configuration runs whole; the last line of each is its verdict.
 signoff: build
