@@ -29,7 +29,7 @@ PYTHON         = $(or $(PYTHON_EXE),python3)
 ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
 ARRAY_NETLIST  = $(BUILD)/layout/khavo_array.spice
 
-.PHONY: all build rtl stimulus layout array-caps test test-scripts signoff $(TYPICAL) $(LOGIC_BENCHES)
+.PHONY: all build rtl stimulus layout array-caps flow test test-scripts signoff $(TYPICAL) $(LOGIC_BENCHES)
 
 #-------------------------------------------------------------------------------
 # Typical whole-DAC simulations
@@ -110,6 +110,14 @@ $(LOGIC_BENCHES):
 	    benches/$@.sv $(LOGIC_SOURCES)
 
 #-------------------------------------------------------------------------------
+# Decoder flow
+#-------------------------------------------------------------------------------
+
+# The stock flow on the decoder, run under build/flow, with its figures
+flow:
+	$(TCLSH) flow/flow.tcl
+
+#-------------------------------------------------------------------------------
 # Tests
 #-------------------------------------------------------------------------------
 
@@ -119,6 +127,7 @@ test-scripts:
 	$(TCLSH) tests/sfdr_test.tcl
 	$(TCLSH) tests/net_caps_test.tcl
 	$(TCLSH) tests/logic_bench_test.tcl
+	$(TCLSH) tests/decoder_flow_test.tcl
 
 # Every configuration runs whole; the last line of each is its verdict.
 signoff: build
