@@ -50,38 +50,46 @@ module khavo_dac_model (
   // Parameter file
   //----------------------------------------------------------------------------
 
-  // Icarus cannot compare strings in a case statement, hence the if chains.
-  function automatic void set_parameter(string name, real value, string where);
-    string stem, digits;
-    int    index;
+  // Names carry their unit (weight_7_ua). Icarus cannot compare strings in
+  // a case statement, hence the if chains.
+  function automatic int segment_index(string name, string stem, string unit);
+    string digits;
+    int    first, last, index;
 
-    if      (name == "vdd")       vdd       = value;
-    else if (name == "r_load")    r_load    = value;
-    else if (name == "tau_out")   tau_out   = value;
-    else if (name == "v_ref")     v_ref     = value;
-    else if (name == "gout_cell") gout_cell = value;
-    else if (name == "idle_p")    idle_p    = value;
-    else if (name == "idle_n")    idle_n    = value;
-    else begin
-      index = 0;
-      for (int k = name.len() - 1; k > 0; k--)
-        if (name[k] == "_") begin
-          stem   = name.substr(0, k - 1);
-          digits = name.substr(k + 1, name.len() - 1);
-          index  = digits.atoi();
-          if ($sformatf("%0d", index) != digits)
-            index = 0;
-          break;
-        end
-      if (index < 1 || index > SEGMENTS)
-        $fatal(1, "khavo_dac_model: %s: unknown parameter %s", where, name);
-      if      (stem == "weight")     weight[index]     = value;
-      else if (stem == "delay_on")   delay_on[index]   = value;
-      else if (stem == "delay_off")  delay_off[index]  = value;
-      else if (stem == "glitch_on")  glitch_on[index]  = value;
-      else if (stem == "glitch_off") glitch_off[index] = value;
-      else $fatal(1, "khavo_dac_model: %s: unknown parameter %s", where, name);
-    end
+    first = stem.len() + 1;
+    last  = name.len() - unit.len() - 2;
+    if (last < first || name.substr(0, first - 1) != {stem, "_"} ||
+        name.substr(last + 1, name.len() - 1) != {"_", unit})
+      return 0;
+    digits = name.substr(first, last);
+    index  = digits.atoi();
+    if ($sformatf("%0d", index) != digits || index < 1 || index > SEGMENTS)
+      return 0;
+    return index;
+  endfunction
+
+  function automatic void set_parameter(string name, real value, string where);
+    int weight_index, on_index, off_index, glitch_on_index, glitch_off_index;
+
+    weight_index     = segment_index(name, "weight", "ua");
+    on_index         = segment_index(name, "delay_on", "ps");
+    off_index        = segment_index(name, "delay_off", "ps");
+    glitch_on_index  = segment_index(name, "glitch_on", "fc");
+    glitch_off_index = segment_index(name, "glitch_off", "fc");
+
+    if      (name == "vdd_v")              vdd       = value;
+    else if (name == "r_load_ohm")         r_load    = value;
+    else if (name == "tau_out_ps")         tau_out   = 1e-12 * value;
+    else if (name == "v_ref_v")            v_ref     = value;
+    else if (name == "gout_cell_ua_per_v") gout_cell = 1e-6 * value;
+    else if (name == "idle_p_ua")          idle_p    = 1e-6 * value;
+    else if (name == "idle_n_ua")          idle_n    = 1e-6 * value;
+    else if (weight_index != 0)            weight[weight_index]         = 1e-6 * value;
+    else if (on_index != 0)                delay_on[on_index]           = 1e-12 * value;
+    else if (off_index != 0)               delay_off[off_index]         = 1e-12 * value;
+    else if (glitch_on_index != 0)         glitch_on[glitch_on_index]   = 1e-15 * value;
+    else if (glitch_off_index != 0)        glitch_off[glitch_off_index] = 1e-15 * value;
+    else $fatal(1, "khavo_dac_model: %s: unknown parameter %s", where, name);
   endfunction
 
   task automatic read_parameters(string path);
