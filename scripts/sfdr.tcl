@@ -170,6 +170,58 @@ proc bin_phasor {samples bin cosines sines} {
     return [list [expr {2.0 * $real / $length}] [expr {2.0 * $imaginary / $length}]]
 }
 
+# Radix-2 transform, in the same sign and scale as bin_phasor. Long records
+# (1024 periods of 32 boxes) take minutes bin by bin and seconds this way.
+proc fft_phasors {samples cosines sines} {
+    set length [llength $samples]
+    set real $samples
+    set imaginary [lrepeat $length 0.0]
+
+    # Bit-reversed order
+    set reversed 0
+    for {set i 0} {$i < $length - 1} {incr i} {
+        if {$i < $reversed} {
+            set swap [lindex $real $i]
+            lset real $i [lindex $real $reversed]
+            lset real $reversed $swap
+        }
+        set bit [expr {$length >> 1}]
+        while {$reversed & $bit} {
+            set reversed [expr {$reversed ^ $bit}]
+            set bit [expr {$bit >> 1}]
+        }
+        set reversed [expr {$reversed | $bit}]
+    }
+
+    # Butterflies
+    for {set span 1} {$span < $length} {set span [expr {2 * $span}]} {
+        set stride [expr {$length / (2 * $span)}]
+        for {set k 0} {$k < $span} {incr k} {
+            set wr [lindex $cosines [expr {$k * $stride}]]
+            set wi [expr {-[lindex $sines [expr {$k * $stride}]]}]
+            for {set i $k} {$i < $length} {incr i [expr {2 * $span}]} {
+                set j [expr {$i + $span}]
+                set xr [lindex $real $j]
+                set xi [lindex $imaginary $j]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ur [lindex $real $i]
+                set ui [lindex $imaginary $i]
+                lset real $i [expr {$ur + $tr}]
+                lset imaginary $i [expr {$ui + $ti}]
+                lset real $j [expr {$ur - $tr}]
+                lset imaginary $j [expr {$ui - $ti}]
+            }
+        }
+    }
+
+    set phasors {}
+    foreach x $real y $imaginary {
+        lappend phasors [list [expr {2.0 * $x / $length}] [expr {2.0 * $y / $length}]]
+    }
+    return $phasors
+}
+
 proc main {argv} {
     array set options [parse_arguments $argv]
     lassign [read_waveform $options(-file)] times values
@@ -193,8 +245,16 @@ proc main {argv} {
     set tone $options(-bin)
     set spur_bin 0
     set spur 0.0
+    set radix2 [expr {($count & ($count - 1)) == 0}]
+    if {$radix2} {
+        set phasors [fft_phasors $samples $cosines $sines]
+    }
     for {set bin 1} {$bin <= $periods / 2} {incr bin} {
-        lassign [bin_phasor $samples $bin $cosines $sines] real imaginary
+        if {$radix2} {
+            lassign [lindex $phasors $bin] real imaginary
+        } else {
+            lassign [bin_phasor $samples $bin $cosines $sines] real imaginary
+        }
         set magnitude [expr {hypot($real, $imaginary)}]
         if {$bin == $tone} {
             set fundamental $magnitude

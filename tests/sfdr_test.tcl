@@ -68,10 +68,10 @@ proc tone_code {k n} {
 
 # Held tone, one code per period, edges of the given width after the given
 # delay. The record starts one period early so that the window is covered.
-proc held_tone {k delay edge} {
+proc held_tone {k delay edge {periods 128}} {
     set points {}
     set previous [tone_code $k -1]
-    for {set n -1} {$n <= 129} {incr n} {
+    for {set n -1} {$n <= $periods + 1} {incr n} {
         set code [tone_code $k [expr {$n % 128}]]
         set start [expr {($n + 1) * $::period + $delay}]
         lappend points $start [expr {(2 * $previous - 63) * $::lsb / 2.0}]
@@ -211,6 +211,34 @@ foreach delay {0 8e-12 16e-12 24e-12 31e-12 39e-12 47e-12 55e-12} {
 set path [write_wave phase_double.txt [composed [list [list 61 $amplitude]] 21 [expr {2 * $high}] 24e-12]]
 lassign [run_script [window $path 61]] status output figures
 check "doubled glitch reads 34 dBc" [near [figure $figures sfdr_dbc x] 33.98 0.05] $output
+
+#------------------------------------------------------------------------------
+# Record lengths
+#------------------------------------------------------------------------------
+
+# 128 periods of 24 boxes make 3072 samples, which the script transforms bin
+# by bin instead of by the radix-2 transform. Both must give the held tone's
+# known answer.
+set path [file join $work held_61.txt]
+lassign [run_script [window $path 61]] status output figures
+set nyquist_mv [figure $figures fundamental_mv x]
+lassign [run_script [concat [window $path 61] -boxes 24]] status output figures
+check "held tone bin 61 bin by bin" \
+    [expr {$status == 0 && [near [figure $figures sfdr_dbc x] 43.22 0.05] \
+        && [figure $figures spur_bin x] == 21}] $output
+
+# A record of 1024 periods puts the tone at k/128 fs on bin 8 k, and the
+# held tone repeats every 128 periods, so its spurs move to bin 8 times
+# theirs and its SFDR stays.
+set path [write_wave held_long.txt [held_tone 61 0.0 1e-12 1024]]
+lassign [run_script [concat [window $path 488] -periods 1024]] status output figures
+check "1024-period held tone reads 43.2 dBc on bin 168" \
+    [expr {$status == 0 && [near [figure $figures sfdr_dbc x] 43.22 0.05] \
+        && [figure $figures spur_bin x] == 168 \
+        && [near [figure $figures fundamental_mv x] $nyquist_mv 0.01]}] $output
+lassign [run_script [concat [window $path 61] -periods 1024]] status output figures
+check "1024-period held tone off its bin reads no tone" \
+    [expr {$status != 0 || [figure $figures sfdr_dbc x] < 0}] $output
 
 #------------------------------------------------------------------------------
 # Bad input
