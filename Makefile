@@ -24,7 +24,7 @@ PYTHON         = $(or $(PYTHON_EXE),python3)
 ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
 ARRAY_NETLIST  = $(BUILD)/layout/khavo_array.spice
 
-.PHONY: all build rtl stimulus layout array-caps test test-scripts signoff $(TYPICAL)
+.PHONY: all build rtl stimulus layout array-caps model-records test test-scripts signoff $(TYPICAL)
 
 #-------------------------------------------------------------------------------
 # Typical whole-DAC simulations
@@ -93,6 +93,16 @@ doc/khavo_array.png: $(ARRAY_GDS) scripts/array_png.py
 	$(PYTHON) scripts/array_png.py $(ARRAY_GDS) $@
 
 #-------------------------------------------------------------------------------
+# Model records
+#-------------------------------------------------------------------------------
+
+# Every tone k/128 fs over 1024 periods, at each corner and for the 20 tt
+# mismatch samples, with parameters from the model bench's own runs. Not in
+# CI, because it takes about two hours on two cores.
+model-records: build
+	$(TCLSH) scripts/model_records.tcl -jobs 2 -periods 1024
+
+#-------------------------------------------------------------------------------
 # Tests
 #-------------------------------------------------------------------------------
 
@@ -101,6 +111,7 @@ test: test-scripts signoff
 test-scripts:
 	$(TCLSH) tests/sfdr_test.tcl
 	$(TCLSH) tests/net_caps_test.tcl
+	$(TCLSH) tests/model_test.tcl
 
 # Every configuration runs whole; the last line of each is its verdict.
 signoff: build

@@ -280,9 +280,10 @@ module khavo_dac_model (
   always begin
     real tau_ps, elapsed, step;
 
+    // A step below the 1 fs time precision would stall at one time.
     tau_ps  = 1e12 * tau_out;
     elapsed = $realtime - last_switch;
-    if (elapsed < FINAL_SPAN * tau_ps) begin
+    if (elapsed < FINAL_SPAN * tau_ps - 0.001) begin
       step = FINAL_SPAN * tau_ps - elapsed;
       if (elapsed < DENSE_SPAN * tau_ps)
         step = $min(step, FIRST_STEP * tau_ps * $exp(elapsed / (GROWTH * tau_ps)));
