@@ -8,7 +8,8 @@
 #
 # Runs the model bench at each corner and for the 20 mismatch samples at tt,
 # then the model on every tone k/128 fs, k = 1 to 63, with each set of
-# parameters. Writes build/model_records/records.csv and summary.csv.
+# parameters. Writes build/model_records/records.csv and summary.csv. -jobs
+# sets the cores of each signoff sim and the tones run side by side.
 
 proc fail {message} {
     puts stderr "model_records: $message"
@@ -83,38 +84,43 @@ if {$options(-periods) % 128} {
 # Parameters from the model bench
 #------------------------------------------------------------------------------
 
-# Each signoff sim empties its own folder, so every set keeps its own.
+# Each signoff sim empties its own folder, so every set keeps its own. The
+# sampled run also holds the nominal tt run, and its samples use the seeds
+# of the linearity bench's samples.
+# A run whose model misses its row still leaves its parameters, so a failed
+# signoff sim is reported and its runs are looked for one by one.
 proc bench {label arguments} {
     set out [file join $::work sim $label]
     puts "model_records: signoff sim model $arguments"
-    if {[catch {exec signoff sim signoff/khavo.toml model {*}$arguments -j 1 --out $out \
-            > [file join $::work sim $label.log] 2>@1} message]} {
-        fail "signoff sim failed for $label (see sim/$label.log): $message"
+    if {[catch {exec signoff sim signoff/khavo.toml model {*}$arguments -j $::options(-jobs) \
+            --out $out > [file join $::work sim $label.log] 2>@1} message]} {
+        puts stderr "model_records: signoff sim for $label ended in failure (see sim/$label.log)"
     }
     return $out
+}
+
+proc keep {out run name} {
+    set found [glob -nocomplain -directory $out -join spec model $run model.params]
+    if {[llength $found] != 1} {
+        puts stderr "model_records: no parameter file from run $run"
+        lappend ::missing $name
+        return
+    }
+    file copy -force [lindex $found 0] [file join $::work params $name.params]
+    lappend ::sets $name
 }
 
 cd $root
 file mkdir [file join $work sim] [file join $work params]
 set sets {}
-foreach corner $corners {
-    set out [bench $corner [list --corner $corner]]
-    set found [glob -nocomplain -directory $out -join * * * model.params]
-    if {[llength $found] != 1} {
-        fail "expected one parameter file from the $corner run, found [llength $found]"
-    }
-    file copy -force [lindex $found 0] [file join $work params $corner.params]
-    lappend sets $corner
+set missing {}
+set out [bench tt [list --corner tt --samples $samples]]
+keep $out tt tt
+foreach corner [lrange $corners 1 end] {
+    keep [bench $corner [list --corner $corner --samples 0]] $corner $corner
 }
-
-set out [bench samples [list --corner tt --samples $samples]]
 for {set sample 1} {$sample <= $samples} {incr sample} {
-    set found [glob -nocomplain -directory $out -join * * tt_sample_$sample model.params]
-    if {[llength $found] != 1} {
-        fail "no parameter file for tt sample $sample"
-    }
-    file copy -force [lindex $found 0] [file join $work params tt_sample_$sample.params]
-    lappend sets tt_sample_$sample
+    keep $out tt_sample_$sample tt_sample_$sample
 }
 
 #------------------------------------------------------------------------------
@@ -208,8 +214,13 @@ foreach set_name $sets {
         $set_name $worst $worst_k $nyquist $failed]
 }
 close $records
+
+foreach name $missing {
+    puts $summary "$name,,,,63"
+    puts [format "%-14s no parameters, not run" $name]
+}
 close $summary
 
-if {$failures} {
-    fail "$failures tones failed"
+if {$failures || [llength $missing]} {
+    fail "$failures tones failed, [llength $missing] parameter sets missing"
 }
