@@ -302,6 +302,8 @@ module khavo_dac_model (
   // Start
   //----------------------------------------------------------------------------
 
+  // The file is read after a zero delay, so that the defaults above are in
+  // place whatever the order of the initial blocks.
   initial begin
     string path;
 
