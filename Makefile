@@ -29,7 +29,7 @@ PYTHON         = $(or $(PYTHON_EXE),python3)
 ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
 ARRAY_NETLIST  = $(BUILD)/layout/khavo_array.spice
 
-.PHONY: all build rtl stimulus layout array-caps flow test test-scripts signoff $(TYPICAL) $(LOGIC_BENCHES)
+.PHONY: all build rtl stimulus layout array-caps flow model-records test test-scripts signoff $(TYPICAL) $(LOGIC_BENCHES)
 
 #-------------------------------------------------------------------------------
 # Typical whole-DAC simulations
@@ -118,6 +118,16 @@ flow:
 	$(TCLSH) flow/flow.tcl
 
 #-------------------------------------------------------------------------------
+# Model records
+#-------------------------------------------------------------------------------
+
+# Every tone k/128 fs over 1024 periods, at each corner and for the 20 tt
+# mismatch samples, with parameters from the model bench's own runs. Not in
+# CI, because it takes about two hours on two cores.
+model-records: build
+	$(TCLSH) scripts/model_records.tcl -jobs 2 -periods 1024
+
+#-------------------------------------------------------------------------------
 # Tests
 #-------------------------------------------------------------------------------
 
@@ -128,6 +138,7 @@ test-scripts:
 	$(TCLSH) tests/net_caps_test.tcl
 	$(TCLSH) tests/logic_bench_test.tcl
 	$(TCLSH) tests/decoder_flow_test.tcl
+	$(TCLSH) tests/model_test.tcl
 
 # Every configuration runs whole; the last line of each is its verdict.
 signoff: build
