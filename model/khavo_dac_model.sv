@@ -287,11 +287,10 @@ module khavo_dac_model (
       step = FINAL_SPAN * tau_ps - elapsed;
       if (elapsed < DENSE_SPAN * tau_ps)
         step = $min(step, FIRST_STEP * tau_ps * $exp(elapsed / (GROWTH * tau_ps)));
-      fork
-        #(step);
-        @(switched);
-      join_any
-      disable fork;
+      fork : pause
+        #(step) disable pause;
+        @(switched) disable pause;
+      join
       advance();
       write_point(0.0);
     end else

@@ -200,6 +200,12 @@ the Khavo Plan, finding R4.
 - Icarus 13 cannot compare strings in a case statement (a VVP error at run
   time), call a method on a method's result, or assign inside an
   expression, so the parameter reader uses if chains.
+- With the delays of a mismatch sample, where the segments switch at
+  different times, the writer's wait of `fork ... join_any` followed by
+  `disable fork` made Icarus 13 grow past 24 GB within one 1024-period
+  tone. The wait is now a named block that either branch disables, which
+  ran the 128-period tone of tt sample 1 in 0.3 s and left the nominal tt
+  figure at 43.232 dBc.
 - A writer step below the 1 fs time precision rounded to zero and held the
   simulation at one time until the process was killed. The writer now stops
   1 fs short of its last point.
