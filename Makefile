@@ -28,8 +28,11 @@ MAGICRC        = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON         = $(or $(PYTHON_EXE),python3)
 ARRAY_GDS      = $(BUILD)/layout/khavo_array.gds
 ARRAY_NETLIST  = $(BUILD)/layout/khavo_array.spice
+PLOT_ENV       = $(BUILD)/plot-env
+MODEL_RECORDS  = $(BUILD)/model_records/records.csv
+JOBS           = 2
 
-.PHONY: all build rtl stimulus layout array-caps flow model-records test test-scripts signoff $(TYPICAL) $(LOGIC_BENCHES)
+.PHONY: all build rtl stimulus layout array-caps flow model-records plots test test-scripts signoff $(TYPICAL) $(LOGIC_BENCHES)
 
 #-------------------------------------------------------------------------------
 # Typical whole-DAC simulations
@@ -123,9 +126,22 @@ flow:
 
 # Every tone k/128 fs over 1024 periods, at each corner and for the 20 tt
 # mismatch samples, with parameters from the model bench's own runs. Not in
-# CI, because it takes about two hours on two cores.
+# CI, because it takes about two hours on two cores. JOBS sets the runs at
+# a time.
 model-records: build
-	$(TCLSH) scripts/model_records.tcl -jobs 2 -periods 1024
+	$(TCLSH) scripts/model_records.tcl -jobs $(JOBS) -periods 1024
+
+#-------------------------------------------------------------------------------
+# Datasheet curves
+#-------------------------------------------------------------------------------
+
+# Drawn from the run folders of the last whole signoff run and the model
+# records, into doc/plots.
+plots:
+	test -x $(PLOT_ENV)/bin/python || \
+	    { python3 -m venv $(PLOT_ENV) && $(PLOT_ENV)/bin/pip install -q matplotlib numpy; }
+	$(PLOT_ENV)/bin/python scripts/datasheet_plots.py $(BUILD)/signoff/khavo \
+	    $(MODEL_RECORDS) doc/plots
 
 #-------------------------------------------------------------------------------
 # Tests

@@ -7,9 +7,8 @@ Khavo Design Review Table
 
 The plan was reviewed twice before circuit work, by readers who saw only the
 specification and the plan. Each finding below states the failing case, its
-severity, the fix taken (or why none was needed) and the bench, test or later
-part that covers it. A later part that does not exist yet is listed in
-``signoff/pending``.
+severity, the fix taken (or why none was needed) and the bench, test or run
+that covers it.
 
 2 First review
 ==============
@@ -35,8 +34,9 @@ The findings of the first review are listed in the table below.
        CLK is low) and a slave latch (open while CLK is high), so the logic
        has a full period.
      - ``crossing`` prints each segment's delay after the CLK edge and
-       ``earliest_ps`` (row ``no_early_step``); ``ramp`` row ``latency``.
-       The slack rows wait for the decoder flow.
+       ``earliest_ps`` (row ``no_early_step``); ``ramp`` row ``latency``;
+       ``decoder_flow`` rows ``logic_setup_slack`` and
+       ``logic_hold_slack`` (0.092 ns each at the slow corner).
    * - R2
      - d_cosim's default 1 ns output delay, unset bridge edges and a reset
        held from time zero gave races and 'Timestep too small'.
@@ -64,10 +64,11 @@ The findings of the first review are listed in the table below.
        turn-on against turn-off difference of 30 ps alone gives 40.1 dBc.
      - Serious
      - The turn-on against turn-off difference is held below 20 ps at every
-       corner, and the model is to take per-segment turn-on and turn-off
-       delays, glitch charge and the output pole.
-     - ``crossing`` row ``turn_on_off``. The model, its goal and the weight
-       slip fault wait for the model.
+       corner, and the model takes per-segment turn-on and turn-off delays,
+       glitch charge and the output pole from its own block simulations.
+     - ``crossing`` row ``turn_on_off``; ``model`` row
+       ``model_sfdr_nyquist`` and goal ``model_agreement_db``; ``khavo``
+       fault ``weight_slip`` (30.06 dBc, model).
    * - R5
      - Gate-only dummy switches load the binary drivers differently, about
        8 to 13 ps of extra delay.
@@ -138,10 +139,10 @@ The findings of the first review are listed in the table below.
      - A circuit fault aimed at rout or crossing cannot move the model's
        figure.
      - Minor
-     - The circuit fault aimed at ``rout`` is a decimal slip in the unit
-       source's length. The model fault is to be a weight slip.
-     - ``khavo`` fault ``unit_source_length``. The weight slip waits for
-       the model.
+     - The circuit fault aimed at ``unit_current`` is a decimal slip in the
+       unit source's length. The model fault is a weight slip, one T7 cell
+       with its outputs crossed in the schematic and the layout.
+     - ``khavo`` faults ``unit_source_length`` and ``weight_slip``.
 
 3 Second review
 ===============
@@ -165,10 +166,11 @@ The second review added four cases, listed in the table below.
      - D must be stable from 0.3 ns before to 0.5 ns after the CLK rising
        edge (README, interface section). The ramp launches its rising codes
        at the setup limit and its falling codes at the hold limit. The
-       decoder's SDC is to carry the same window with the tree's insertion
-       delay at every corner.
-     - ``ramp`` rows ``function_tt`` and ``function``. SDC and datasheet
-       pending.
+       decoder's SDC carries the same window with the tree's insertion
+       delay at each flow corner, and the datasheet states it.
+     - ``ramp`` rows ``function_tt`` and ``function``; ``decoder_flow``
+       rows ``logic_setup_slack`` and ``logic_hold_slack``;
+       ``decoder_tb`` drives D only inside the window.
    * - S2
      - Settling against a value taken in the same period hides a slow bias
        tail.
@@ -188,9 +190,11 @@ The second review added four cases, listed in the table below.
        early or inverted.
      - Serious
      - A code captured at rising edge n reaches the output after edge
-       n + 1, and v(IOUTP) - v(IOUTN) rises with code. The model is to run
+       n + 1, and v(IOUTP) - v(IOUTN) rises with code. The model runs
        the same short sequence.
-     - ``ramp`` rows ``latency`` and ``polarity``. Model check pending.
+     - ``ramp`` rows ``latency`` and ``polarity``; the ``model`` bench
+       prints ``latency_cycles`` and ``polarity`` (1 and +1), and
+       ``decoder_tb`` checks every level one period after capture.
 
 4 Review of the first circuit
 =============================
@@ -311,7 +315,9 @@ raised the cases listed in the table below.
        the array is drawn.
      - Serious
      - Array faults are patches to the layout script. The leaf swap is
-       judged by LVS, and the weight slip is to be judged by the model.
-     - ``khavo_array`` fault ``layout_leaf_swap``. The weight slip waits for
-       the model.
+       judged by LVS. The weight slip crosses one cell in the schematic and
+       the layout alike, so the extraction still matches its schematic and
+       only the model can catch it.
+     - ``khavo_array`` fault ``layout_leaf_swap``; ``khavo`` fault
+       ``weight_slip``.
 

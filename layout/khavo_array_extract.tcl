@@ -62,8 +62,31 @@ set text [read $source]
 close $source
 regsub -all -line { M=([0-9]+)$} $text { m=\1 mult=\1} text
 regsub -all -line {^(\.subckt|\.ends) khavo_array_flat} $text {\1 khavo_array} text
+
+# Magic lists the coupling capacitors in a different order from one build to
+# the next, which moved the SFDR by up to 0.06 dB through the solver's
+# ordering alone. They are sorted by their nodes and numbered again.
+set lines {}
+set capacitors {}
+set first -1
+foreach line [split $text "\n"] {
+    if {[string match {C*} $line]} {
+        if {$first < 0} {set first [llength $lines]}
+        lappend capacitors [lrange $line 1 end]
+    } else {
+        lappend lines $line
+    }
+}
+set numbered {}
+set index 0
+foreach capacitor [lsort -dictionary $capacitors] {
+    lappend numbered "C$index [join $capacitor]"
+    incr index
+}
+if {$first >= 0} {set lines [linsert $lines $first {*}$numbered]}
+
 set netlist [open khavo_array.spice w]
-puts -nonewline $netlist $text
+puts -nonewline $netlist [join $lines "\n"]
 close $netlist
 
 quit -noprompt
