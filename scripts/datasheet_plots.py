@@ -157,7 +157,7 @@ def plot_step(run, out):
                      linewidth=0.6, linestyle="--")
     axis.set_xlabel("time after the CLK edge (ns)")
     axis.set_ylabel("v(IOUTP) - v(IOUTN) (mV)")
-    axis.set_title(f"Code 0 to 63 at ss_cold, settled in "
+    axis.set_title(f"Step from code 0 to 63 at ss_cold, within 0.5 LSB after "
                    f"{values['settling_up_ns']:.3f} ns", fontsize=9)
     axis.grid(alpha=0.3)
     save(figure, out / "step.png")
@@ -172,14 +172,15 @@ def plot_crossing(run, out):
     segments = np.arange(1, 11)
     for offset, corner in zip([-0.2, 0.0, 0.2], CORNERS):
         values = figures(run / "spec" / "crossing" / corner / "run.log")
-        earliest = values["earliest_ps"]
+        earliest = min(values[f"segment{k}_{kind}_ps"]
+                       for k in segments for kind in ("on", "off"))
         for kind, marker in [("on", "^"), ("off", "v")]:
             times = [values[f"segment{k}_{kind}_ps"] - earliest for k in segments]
             axis.plot(segments + offset, times, marker, color=COLOURS[corner],
                       label=f"{corner} {kind}")
     axis.set_xticks(segments, ["T1", "T2", "T3", "T4", "T5", "T6", "T7",
                                "B2", "B1", "B0"])
-    axis.set_ylabel("crossing after the earliest (ps)")
+    axis.set_ylabel("after the corner's earliest (ps)")
     axis.set_title("Output crossing of each segment toggled alone", fontsize=9)
     axis.legend(fontsize=6, ncol=3)
     axis.grid(alpha=0.3)
