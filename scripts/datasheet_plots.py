@@ -218,7 +218,7 @@ def plot_model(records, out):
         tones = sorted(samples)
         axis.plot(tones, [samples[tone] for tone in tones], color="grey",
                   linewidth=0.8, linestyle=":", label="worst of 20 samples, tt")
-    axis.axhline(38, color="black", linewidth=0.8, linestyle="--", label="limit")
+    axis.axhline(38, color="black", linewidth=0.8, linestyle="--", label="limit at k = 61")
     axis.set_xlabel("tone k (fin = k/128 fs)")
     axis.set_ylabel("SFDR (dBc)")
     axis.set_title("Model SFDR over the first Nyquist zone, 1024 periods", fontsize=9)

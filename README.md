@@ -64,8 +64,9 @@ meets this window.
 ## 3 Results
 
 All figures in the table below come from a clean run of `.ci/run` on
-commit ac17a70, which makes `signoff run signoff/khavo.toml` and `signoff run
-signoff/khavo_array.toml`. Every whole-DAC bench and the linearity bench
+commit 92bde87, which makes `signoff run signoff/khavo.toml` and `signoff run
+signoff/khavo_array.toml`. The datasheet, `doc/datasheet.md`, gives every
+row with its source, the timing, power and area, and the main curves. Every whole-DAC bench and the linearity bench
 simulate the array's capacitance extraction, made by
 `layout/khavo_array_extract.tcl` with the fingers of each device merged and
 checked by signoff against the schematic. The bias, latches, termination and
@@ -78,9 +79,9 @@ samples at each corner.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Ramp code error (`ramp`) | at most 0.5 LSB | extracted array | 0.0078 LSB | 0.0080 LSB | 0.0077 LSB |
+| Ramp code error (`ramp`) | at most 0.5 LSB | extracted array | 0.0078 LSB | 0.0081 LSB | 0.0077 LSB |
 | SFDR at 5/128 fs (`sfdr_lf`) | at least 44 dBc | extracted array | 47.10 dBc | 47.10 dBc | 47.10 dBc |
-| SFDR at 61/128 fs (`sfdr_nyq`) | at least 38 dBc | extracted array | 43.24 dBc | 43.20 dBc | 43.23 dBc |
+| SFDR at 61/128 fs (`sfdr_nyq`) | at least 38 dBc | extracted array | 43.24 dBc | 43.26 dBc | 43.23 dBc |
 | Full-scale settling (`settle`) | at most 1.2 ns | extracted array | not run | 1.012 ns | not run |
 | INL (`linearity`) | at most 0.25 LSB | extracted array | 0.043 LSB | 0.051 LSB | 0.036 LSB |
 | DNL (`linearity`) | at most 0.2 LSB | extracted array | 0.046 LSB | 0.055 LSB | 0.040 LSB |
@@ -95,16 +96,25 @@ samples at each corner.
 | Latency and polarity (`ramp`) | 1 cycle, rising | extracted array | 1, rising | 1, rising | 1, rising |
 | Code during reset (`ramp`) | 31.5 to 32.5 | extracted array | 32.00 | 32.00 | 32.00 |
 | First period after a full-scale step (`settle`) | at most 0.5 LSB | extracted array | not run | 0.012 LSB | not run |
+| Model SFDR at 61/128 fs (`model`) | at least 38 dBc | model | 43.23 dBc | not run | not run |
+| Model against transistors at 61/128 fs (`model`, `sfdr_nyq`) | at most 3 dB | model, extracted array | 0.01 dB | not run | not run |
+| Decoder testbench failures (`decoder_tb`) | 0 | RTL and model | 0 | not run | not run |
+| Unknown outputs after reset (`decoder_reset`) | 0 | RTL and model | 0 | not run | not run |
+| Decoder setup and hold slack (`decoder_flow`) | at least 0 ns | routed decoder | 0.092, 0.092 ns | not run | not run |
+| Decoder routing and antenna violations (`decoder_flow`) | 0 | routed decoder | 0 | not run | not run |
 
 The ideal held 6-bit tone reads 47.09 and 43.22 dBc, so the SFDR is still set
 by the quantizer with the array extracted. The crossing bench also prints the
 difference between a toggle after a long hold and one after a one-period
 hold, which no row bounds: 2.70, 3.82 and 2.06 ps at tt, ss_cold and ff_hot.
-The stretch rows are met (43.20 dBc at 61/128 fs at ss_cold, spread at most
-2.76 ps). The real-number model and the decoder's testbench, reset test and
-flow are not built yet, so their rows are open (see `signoff/pending`), and
-`signoff run signoff/khavo.toml` ends with SIGNOFF OPEN. The logic's own power
-is not in the power figure, because d_cosim does not simulate it.
+The stretch rows are met (43.26 dBc at 61/128 fs at ss_cold, spread at most
+2.76 ps). The decoder's rows are judged once, shown under tt, because the
+flow times its own slow and fast Liberty corners (ss_100C_1v60 and
+ff_n40C_1v95, with a 5% derate) and Icarus has no corner. The slacks are
+the slow corner's, and the fast corner reads 0.352 and 0.243 ns.
+`signoff run signoff/khavo.toml` ends with SIGNOFF PASS. The logic's own
+power (0.36 mW at the fast corner, from the flow) is not in the power
+figure, because d_cosim does not simulate it.
 
 The array was also extracted with resistance, outside CI. At ss_cold its own
 crossing bench reads a spread of 2.64 ps with resistance against 2.71 ps
@@ -141,24 +151,30 @@ locked limits and are never edited.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/khavo.toml` | models | Every row of the specification on the whole DAC, with the array extracted, and the unit-cell fault |
+| `signoff/khavo.toml` | models | Every row of the specification on the whole DAC with the array extracted, the model, the decoder's testbench, reset test and flow, and three planted faults: the unit source length (`unit_current`), the weight slip (`model_sfdr_nyquist`) and the decoder's compare slip (`logic_bench`) |
 | `signoff/khavo_array.toml` | analog | The drawn array: DRC in the kit's KLayout deck and Magic, LVS, capacitance extraction, the crossing spread around the extracted array, and the layout fault |
 
 ## 6 Use
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Tcl, Magic, netgen,
-KLayout and the SKY130 kit under `$PDK_ROOT`.
+KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys and the
+SKY130 kit under `$PDK_ROOT`. `make plots` also needs Python 3 with venv,
+and installs matplotlib and numpy into `build/plot-env`.
 
 ```
 make               # typical whole-DAC simulations side by side: ramp, sfdr_lf, sfdr_nyq
 make layout        # the array's GDS and its extraction under build/layout, with each tree net's length
 make array-caps    # extracted capacitance of the twenty data nets
+make flow          # the decoder through the stock flow, with its slack and violations
+make model-records # the model over every tone of the first Nyquist zone, not in CI
+make plots         # the datasheet's curves from the last whole signoff run
 make test          # script tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`. On the 8 cores of
-this machine a clean run on commit ac17a70 took 22 minutes of wall time and
-138 CPU minutes. On 2 cores it is estimated at about one hour (design note
-Bench CPU time). `make` runs its three transients side by side, one core
-each, and each takes about 6 minutes alone on the machine and 10 minutes when
-eight runs share it.
+this machine a clean run on commit 92bde87 took 16.5 minutes of wall time
+and 89 CPU minutes, and earlier runs with more work of other kinds on the
+machine took up to 138 CPU minutes. On 2 cores it is estimated at about 45
+minutes (design note Bench CPU time). `make` runs its three transients side
+by side, one core each, and each takes about 6 minutes. `make
+model-records JOBS=8` took 23 minutes on the 8 cores.

@@ -91,6 +91,14 @@ alone 1.62%. Signoff checks the netlist against the schematic (`extracted`
 key) and found a unique match. The twenty data nets read the same
 capacitances as before (82.17 to 82.62 fF).
 
+Magic lists the coupling capacitors of the flattened array in a different
+order from one build to the next, although the devices, nets and values are
+the same. The CI runs on ac17a70 and 26127a7, whose tone benches were the
+same, read 43.204 and 43.147 dBc at 61/128 fs at ss_cold and differed in
+the fifth digit of the ramp's code error, from the solver's ordering
+alone. The extraction script therefore sorts the capacitors by their
+nodes, and two builds of the netlist are now identical.
+
 The table below compares single runs at tt with both netlists, two runs
 sharing the machine (load average 2 to 3).
 
@@ -116,41 +124,50 @@ points stay.
 
 ## 5 Whole CI run
 
-Three clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
+Five clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
 around them, are given below. The first two simulated signoff's extraction
 of the array and had one unrelated ngspice run sharing the machine
-throughout. The third simulated the merged extraction, and only short
-Icarus runs of other work shared the machine.
+throughout. The last three simulated the merged extraction. The runs on
+26127a7 and 92bde87 added the model bench, the decoder's testbench, reset
+test and flow, and the weight slip and compare slip faults. Short Icarus or
+ngspice runs of other work shared the machine at times during the runs on
+ac17a70 and 26127a7, and two Icarus runs during the first minutes of the
+run on 92bde87, which also sorts the extraction's capacitors.
 
 | Commit | Array netlist | Wall time | CPU time, user and system |
 |---|---|---|---|
 | 46f3335 | signoff's extraction | 25.8 min | 154.8 min (9,285 s) |
 | a8355e6 | signoff's extraction | 36.6 min | 213.7 min (12,825 s) |
 | ac17a70 | merged extraction | 22.3 min | 137.9 min (8,275 s) |
+| 26127a7 | merged extraction | 19.6 min | 114.1 min (6,847 s) |
+| 92bde87 | merged and sorted extraction | 16.5 min | 88.5 min (5,312 s) |
 
 The table below gives each bench's runs, timed from each run folder's first
 and last write, so model loading and the post script are included.
 
-| Bench | Runs | Each, a8355e6 | All, a8355e6 | Each, ac17a70 | All, ac17a70 |
+| Bench | Runs | Each, ac17a70 | All, ac17a70 | Each, 92bde87 | All, 92bde87 |
 |---|---|---|---|---|---|
-| `ramp` | 3 corners | 15.5 to 16.1 min | 47.5 min | 9.0 to 9.8 min | 28.3 min |
-| `sfdr_lf` | 3 corners | 15.9 to 16.3 min | 48.2 min | 9.2 to 10.0 min | 28.8 min |
-| `sfdr_nyq` | 3 corners | 14.7 to 16.2 min | 46.5 min | 9.3 to 10.2 min | 29.0 min |
-| `settle` | ss_cold | 9.6 min | 9.6 min | 6.2 min | 6.2 min |
-| `crossing` | 3 corners | 7.1 to 7.5 min | 21.7 min | 3.9 to 4.1 min | 12.0 min |
-| `linearity` | 60 samples | 0.2 to 2.1 min | 48.3 min | 0.2 to 1.1 min | 29.3 min |
+| `ramp` | 3 corners | 9.0 to 9.8 min | 28.3 min | 6.2 to 6.7 min | 19.5 min |
+| `sfdr_lf` | 3 corners | 9.2 to 10.0 min | 28.8 min | 6.4 to 6.8 min | 19.8 min |
+| `sfdr_nyq` | 3 corners | 9.3 to 10.2 min | 29.0 min | 5.4 to 6.9 min | 18.8 min |
+| `settle` | ss_cold | 6.2 min | 6.2 min | 3.1 min | 3.1 min |
+| `crossing` | 3 corners | 3.9 to 4.1 min | 12.0 min | 2.8 to 3.0 min | 8.6 min |
+| `linearity` | 60 samples | 0.2 to 1.1 min | 29.3 min | 0.1 to 0.6 min | 15.5 min |
 | `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min | 1 s | 0.1 min |
-| array `crossing` | 3 corners | 4.2 to 4.4 min | 12.8 min | 2.4 to 2.7 min | 7.6 min |
+| `model` and the weight slip's `model` | 2 at tt | | | 1.8 and 1.7 min | 3.5 min |
+| `decoder_tb`, `decoder_reset` and the compare slip's `decoder_tb` | 3 | | | 0 to 8 s | 0.2 min |
+| `decoder_flow` | 1, two cores | | | 1.1 min wall, about 1.4 CPU min | 1.4 min |
+| array `crossing` | 3 corners | 2.4 to 2.7 min | 7.6 min | 1.2 to 1.9 min | 4.6 min |
 
-The run on ac17a70 is inside the 150 CPU minutes budgeted. Runs slow down
-when eight share the machine: `sfdr_nyq` at tt took 6 minutes with two runs
-sharing and 9.6 minutes in the whole run. A 2-core machine runs two at a
-time, so the same work should take close to the lone figures, about 100 CPU
-minutes, which is about 50 minutes of wall time.
+The three runs of the merged extraction did nearly the same simulations,
+yet the same transients took up to twice as long in the first, so the load
+that other work puts on the machine moves the total by more than the new
+benches add. All three are inside the 150 CPU minutes budgeted, the last by
+61 minutes. A 2-core machine runs two simulations at a time, close to the
+lone figures of the last run, so the whole run should take about 90 CPU
+minutes there, which is about 45 minutes of wall time.
 
 ## 6 Open
 
-The merged run leaves 12 CPU minutes for the model, the decoder's benches,
-its flow and their faults. Device bypass would save about 17% but moves the
-SFDR by 0.04 dB (design note Transient step and tolerance), so it is not
-used.
+Device bypass would save about 17% but moves the SFDR by 0.04 dB (design
+note Transient step and tolerance), so it is not used.

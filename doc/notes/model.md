@@ -161,7 +161,38 @@ sources, model). The transistor figures are from the README.
 | ss_cold | 43.237 dBc | 43.24 dBc | 755.9 to 762.7 ps | 164.27 mV | 126 s |
 | ff_hot | 43.231 dBc | 43.23 dBc | 505.8 to 510.3 ps | 151.41 mV | 142 s |
 
-## 4 Weight slip
+## 4 Records over the first Nyquist zone
+
+`make model-records` runs the model bench at each corner and with the 20
+mismatch samples at tt (`signoff sim signoff/khavo.toml model --samples 20`,
+whose samples take the seeds of the linearity bench's samples), then runs
+the model on every tone k/128 fs, k = 1 to 63, over 1024 periods after the
+warm-up, and writes `build/model_records/records.csv` and `summary.csv`. It
+is not part of CI. With 1024 periods the tone falls on bin 8 k, and the
+code sequence repeats every 128 periods, so its spurs lie on multiples of 8.
+
+The figures below come from one run (`tclsh scripts/model_records.tcl -jobs
+8 -periods 1024` on the sources of commit 26127a7, model, parameters from
+the extracted array), which took 23 minutes on the 8 cores. All 1,449 tones
+ran, and none failed. The ideal row is the model with its defaults.
+
+| Set | Worst SFDR | At k | At k = 61 |
+|---|---|---|---|
+| Ideal defaults | 39.734 dBc | 58 | 43.219 dBc |
+| tt | 39.728 dBc | 58 | 43.232 dBc |
+| ss_cold | 39.728 dBc | 58 | 43.237 dBc |
+| ff_hot | 39.730 dBc | 58 | 43.231 dBc |
+| 20 tt samples, lowest | 39.331 dBc (sample 1) | 52 | 43.152 dBc (sample 1) |
+| 20 tt samples, highest | 39.860 dBc (sample 5) | 58 | 43.336 dBc (sample 10) |
+
+At the corners every tone lies within 0.58 dB of the ideal model on the
+same tone (the model with its defaults, run once on each tone), and the
+furthest is k = 28 (43.06 dBc ideal, 42.62 dBc at tt and 42.48 dBc at
+ss_cold). Mismatch lowers a tone by up to 1.36 dB against the ideal
+(sample 7 at k = 28, 41.71 dBc), and no sample falls below 39.3 dBc on any
+tone.
+
+## 5 Weight slip
 
 The fault `tests/faults/weight_slip.patch` crosses the outputs of one T7
 cell, so that with segment 7 on seven of its cells steer into IOUTN and one
@@ -191,7 +222,7 @@ A weight of six cells against eight leaves an error of 4 LSB on every code
 from 56 up, which is worse than the 36 dBc estimated in the Design Review of
 the Khavo Plan, finding R4.
 
-## 5 Failures met
+## 6 Failures met
 
 - Icarus 13 gives every `fork ... join_none` started from one automatic task
   the frame of the last call, so all ten segments switched as the last one
