@@ -145,7 +145,7 @@ merge through an H-tree on met4 and met5. The design and its figures are in
 The project needs `signoff`, the sign-off tool installed on this machine, and
 only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off.
 Rows, blocks and faults that are not met or not built yet are listed with
-their reasons in `signoff/pending`, which CI prints. The two configurations
+their reasons in `signoff/pending`, which CI prints and which is now empty. The two configurations
 are listed in the table below. Their `.limits.toml` files are copies of the
 locked limits and are never edited.
 
