@@ -3,6 +3,9 @@
 # model.tcl  Model parameters from block simulations, model SFDR and latency
 #==============================================================================
 
+# The waveform reader and box averages of the SFDR script
+source [file join [pwd] scripts sfdr.tcl]
+
 proc fail {message} {
     puts stderr "model: $message"
     exit 1
@@ -273,65 +276,20 @@ foreach key {sfdr_dbc fundamental_mv spur_bin polarity tone_delay_ps} {
 # Ramp: latency and polarity
 #------------------------------------------------------------------------------
 
-proc read_wave {path} {
-    set times {}
-    set values {}
-    set channel [open $path r]
-    while {[gets $channel line] >= 0} {
-        lassign $line time number
-        lappend times $time
-        lappend values $number
-    }
-    close $channel
-    if {[llength $times] < 2} {
-        fail "$path holds no waveform"
-    }
-    return [list $times $values]
-}
-
-# Mean of the piecewise-linear waveform over one window
-proc window_mean {times values start stop} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
-        fail "the model's waveform does not cover $start to $stop s"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $start} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set area 0.0
-    for {set index $low} {$index < [llength $times] - 1} {incr index} {
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        if {$t0 >= $stop} {
-            break
-        }
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        set a [expr {max($t0, $start)}]
-        set b [expr {min($t1, $stop)}]
-        if {$b > $a} {
-            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
-            set area [expr {$area + 0.5 * ($v0 + $slope * ($a - $t0) + $v0 + $slope * ($b - $t0)) * ($b - $a)}]
-        }
-    }
-    expr {$area / ($stop - $start)}
-}
-
 # Slot 18 + i carries ramp step i, codes 0 to 63 and back. Each latency of
 # 0, 1 or 2 periods is scored by its code error against the endpoint line.
-lassign [read_wave [run_model model_ramp 300e-9 ramp]] times values
+# The windows are the 0.2 ns boxes before each edge 19 to 148, so one pass
+# of 0.2 ns boxes from edge 19 serves them all.
+lassign [read_waveform [run_model model_ramp 300e-9 ramp]] times values
+set window 0.2e-9
+set per_period [expr {round($period / $window)}]
+set boxes [box_averages $times $values [expr {1e-9 + $period * 19 - $window}] $window \
+    [expr {129 * $per_period + 1}]]
 set best {}
 for {set latency 0} {$latency < 3} {incr latency} {
     set levels {}
     for {set step 0} {$step < 128} {incr step} {
-        set stop [expr {1e-9 + $period * (18 + $step + 1 + $latency)}]
-        lappend levels [window_mean $times $values [expr {$stop - 0.2e-9}] $stop]
+        lappend levels [lindex $boxes [expr {($step + $latency) * $per_period}]]
     }
     set up [lrange $levels 0 63]
     set down [lreverse [lrange $levels 64 127]]

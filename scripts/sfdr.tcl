@@ -289,4 +289,8 @@ proc main {argv} {
     puts [format "tone_delay_ps = %.2f" [expr {1e12 * $delay}]]
 }
 
-main $argv
+# The model bench sources this file for its waveform reader and box
+# averages, so main runs only when the file is the script itself.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    main $argv
+}

@@ -8,26 +8,11 @@ set cases [file join $root tests cases decoder_flow]
 set work  [file join $root build tests decoder_flow]
 source [file join $root flow flow.tcl]
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 #------------------------------------------------------------------------------
 # Helpers
 #------------------------------------------------------------------------------
-
-proc check {name condition detail} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "ok   $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {value expected} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= 1e-6}
-}
 
 proc slurp {path} {
     set channel [open $path]
@@ -81,14 +66,14 @@ proc with_slacks {lines} {
 lassign [outcome [variant recorded]] status values
 check "recorded run reads" {$status == 0} $values
 if {$status == 0} {
-    check "setup slack is the slow corner's" {[near [dict get $values setup_slack_ns] 0.0916]} $values
-    check "hold slack is the slow corner's" {[near [dict get $values hold_slack_ns] 0.0921]} $values
-    check "fast corner slacks kept apart" {[near [dict get $values setup_slack_fast_ns] 0.3524] && [near [dict get $values hold_slack_fast_ns] 0.2433]} $values
+    check "setup slack is the slow corner's" {[near [dict get $values setup_slack_ns] 0.0916 1e-6]} $values
+    check "hold slack is the slow corner's" {[near [dict get $values hold_slack_ns] 0.0921 1e-6]} $values
+    check "fast corner slacks kept apart" {[near [dict get $values setup_slack_fast_ns] 0.3524 1e-6] && [near [dict get $values hold_slack_fast_ns] 0.2433 1e-6]} $values
     check "clean route reads no violation" {[dict get $values violations] == 0} $values
-    check "power is the fast corner's, in mW" {[near [dict get $values power_mw] 0.359]} $values
-    check "power of the slow corner" {[near [dict get $values power_slow_mw] 0.243]} $values
+    check "power is the fast corner's, in mW" {[near [dict get $values power_mw] 0.359 1e-6]} $values
+    check "power of the slow corner" {[near [dict get $values power_slow_mw] 0.243 1e-6]} $values
     check "cell count without fill and tap cells" {[dict get $values cell_count] == 34} $values
-    check "standard cell area" {[near [dict get $values area_um2] 359]} $values
+    check "standard cell area" {[near [dict get $values area_um2] 359 1e-6]} $values
 }
 
 #------------------------------------------------------------------------------
@@ -102,9 +87,9 @@ set fast_worse [with_slacks {
     "corner_slack slow setup 0.9000" "corner_slack slow hold 0.3000"
     "corner_slack fast setup 0.2500" "corner_slack fast hold -0.1000"}]
 lassign [outcome [variant slow_worse logs/6_report.log $slow_worse]] status values
-check "slow corner worse" {$status == 0 && [near [dict get $values setup_slack_ns] 0.25] && [near [dict get $values hold_slack_ns] 0.1]} $values
+check "slow corner worse" {$status == 0 && [near [dict get $values setup_slack_ns] 0.25 1e-6] && [near [dict get $values hold_slack_ns] 0.1 1e-6]} $values
 lassign [outcome [variant fast_worse logs/6_report.log $fast_worse]] status values
-check "fast corner worse, negative hold" {$status == 0 && [near [dict get $values setup_slack_ns] 0.25] && [near [dict get $values hold_slack_ns] -0.1]} $values
+check "fast corner worse, negative hold" {$status == 0 && [near [dict get $values setup_slack_ns] 0.25 1e-6] && [near [dict get $values hold_slack_ns] -0.1 1e-6]} $values
 
 #------------------------------------------------------------------------------
 # Violations
@@ -171,5 +156,4 @@ regsub -all {Found \d+ net violations} $route_log {} no_count
 lassign [outcome [variant no_antenna logs/5_2_route.log $no_count]] status values
 check "a route log without the antenna count fails" {$status != 0} $values
 
-puts "decoder_flow: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish decoder_flow

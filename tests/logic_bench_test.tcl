@@ -9,8 +9,7 @@ set cases  [file join $root tests cases]
 set work   [file join $root build tests logic_bench]
 file mkdir $work
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -25,16 +24,6 @@ proc run_bench {top {source logic_benches.sv}} {
         if {[regexp {^count = (\S+)$} $line -> value]} {lappend values $value}
     }
     return [list $status $values]
-}
-
-proc check {name condition detail} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "ok   $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
 }
 
 #------------------------------------------------------------------------------
@@ -70,5 +59,4 @@ check "missing source fails" {$status != 0} "exit status $status"
 lassign [run_bench no_such_module] status
 check "missing top fails" {$status != 0} "exit status $status"
 
-puts "logic_bench: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish logic_bench

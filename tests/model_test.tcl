@@ -9,26 +9,11 @@ set work  [file join $root build tests model]
 file mkdir $work
 
 set period 2e-9
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 #------------------------------------------------------------------------------
 # Helpers
 #------------------------------------------------------------------------------
-
-proc check {name condition detail} {
-    if {$condition} {
-        incr ::passed
-        puts "ok   $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
-}
 
 set image [file join $work model.vvp]
 exec iverilog -g2012 -o $image [file join $root model khavo_dac_model.sv] \
@@ -211,5 +196,4 @@ must_fail "name without unit"      [file join $cases model_no_unit.params] {unkn
 must_fail "garbled line"           [file join $cases model_garbled.params] {expected name = value}
 must_fail "negative delay"         [file join $cases model_negative.params] {negative delay}
 
-puts "model: $passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+finish model

@@ -9,8 +9,7 @@ set cases  [file join $root tests cases]
 set work   [file join $root build tests net_caps]
 file mkdir $work
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -29,20 +28,6 @@ proc run_script {path} {
         }
     }
     return [list $status $nets $spread]
-}
-
-proc check {name condition detail} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "ok   $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {value expected} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= 0.006}
 }
 
 # Twenty data nets at 80 fF to VSS, with the lines given after them
@@ -72,12 +57,12 @@ proc write_netlist {name {extra {}} {skip {}}} {
 set path [write_netlist known {"Cx SWP3 SWN3 2.5f" "Cy SWN7 VSS 0.0005p" "Cz SWP9 VSS 1e-15"}]
 lassign [run_script $path] status nets spread
 check "known answer runs" {$status == 0} "exit status $status"
-check "plain net" {[near [dict get $nets SWP1] 80.0]} "SWP1 read [dict get $nets SWP1]"
-check "coupling on first net" {[near [dict get $nets SWP3] 82.5]} "SWP3 read [dict get $nets SWP3]"
-check "coupling on second net" {[near [dict get $nets SWN3] 82.5]} "SWN3 read [dict get $nets SWN3]"
-check "pico suffix" {[near [dict get $nets SWN7] 80.5]} "SWN7 read [dict get $nets SWN7]"
-check "bare value in farads" {[near [dict get $nets SWP9] 81.0]} "SWP9 read [dict get $nets SWP9]"
-check "spread over every net" {[near [lindex $spread 0] 2.5] && [near [lindex $spread 2] 82.5]} "spread read $spread"
+check "plain net" {[near [dict get $nets SWP1] 80.0 0.006]} "SWP1 read [dict get $nets SWP1]"
+check "coupling on first net" {[near [dict get $nets SWP3] 82.5 0.006]} "SWP3 read [dict get $nets SWP3]"
+check "coupling on second net" {[near [dict get $nets SWN3] 82.5 0.006]} "SWN3 read [dict get $nets SWN3]"
+check "pico suffix" {[near [dict get $nets SWN7] 80.5 0.006]} "SWN7 read [dict get $nets SWN7]"
+check "bare value in farads" {[near [dict get $nets SWP9] 81.0 0.006]} "SWP9 read [dict get $nets SWP9]"
+check "spread over every net" {[near [lindex $spread 0] 2.5 0.006] && [near [lindex $spread 2] 82.5 0.006]} "spread read $spread"
 
 #------------------------------------------------------------------------------
 # Extremes in both orders
@@ -87,9 +72,9 @@ check "spread over every net" {[near [lindex $spread 0] 2.5] && [near [lindex $s
 set forward [write_netlist forward {"Cp SWP1 VSS 6f" "Cn SWN10 VSS -3f"}]
 set reverse [write_netlist reverse {"Cp SWP1 VSS -3f" "Cn SWN10 VSS 6f"}]
 lassign [run_script $forward] status nets spread_forward
-check "highest first" {$status == 0 && [near [lindex $spread_forward 0] 9.0]} "spread read $spread_forward"
+check "highest first" {$status == 0 && [near [lindex $spread_forward 0] 9.0 0.006]} "spread read $spread_forward"
 lassign [run_script $reverse] status nets spread_reverse
-check "highest last" {$status == 0 && [near [lindex $spread_reverse 0] 9.0]} "spread read $spread_reverse"
+check "highest last" {$status == 0 && [near [lindex $spread_reverse 0] 9.0 0.006]} "spread read $spread_reverse"
 check "both orders agree" {[lrange $spread_forward 1 2] eq [lrange $spread_reverse 1 2]} \
     "$spread_forward against $spread_reverse"
 
@@ -111,5 +96,4 @@ close [open $empty w]
 lassign [run_script $empty] status
 check "empty file fails" {$status != 0} "exit status $status"
 
-puts "net_caps: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish net_caps

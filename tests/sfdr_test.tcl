@@ -12,8 +12,7 @@ file mkdir $work
 set pi      [expr {acos(-1.0)}]
 set period  2e-9
 set lsb     5e-3
-set passed  0
-set failed  0
+source [file join $root tests harness.tcl]
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -35,20 +34,6 @@ proc figure {figures name unused} {
         return [dict get $figures $name]
     }
     return x
-}
-
-proc check {name condition detail} {
-    if {$condition} {
-        incr ::passed
-        puts "ok   $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
 }
 
 proc write_wave {name points} {
@@ -262,5 +247,4 @@ must_fail "missing option"    [list -file $good -period $period -bin 5] {missing
 must_fail "bin above Nyquist" [list -file $good -start $period -period $period -bin 65] {Nyquist}
 must_fail "bad number"        [list -file $good -start 2n -period $period -bin 5] {not a number}
 
-puts "sfdr: $passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+finish sfdr
