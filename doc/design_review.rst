@@ -259,8 +259,8 @@ The review of the first circuit raised the cases listed in the table below.
      - trtol is restored under XSPICE, the step cap and warm-up are
        shortened, the crossing bench is rescheduled and the linearity deck
        drops the clock tree, buffers and logic.
-     - The design note Bench CPU time, per bench. The whole CI on ac17a70
-       took 138 CPU minutes.
+     - The design note Bench CPU time, per bench. The whole CI on ef4940a
+       took 87 CPU minutes.
 
 5 Review of the array layout plan
 =================================
@@ -286,8 +286,8 @@ raised the cases listed in the table below.
        alters its sources in place instead of reparsing the models, and
        the project's own extraction of the array with the fingers of each
        device merged, which signoff checks against the schematic.
-     - Design note Bench CPU time, from the whole CI run on ac17a70
-       (138 CPU minutes).
+     - Design note Bench CPU time, from the whole CI runs, the last on
+       ef4940a (87 CPU minutes).
    * - L2
      - Quad centres 2, 4 or 6 pitches from the centre gave data nets of
        different lengths, about 8 fF apart.

@@ -63,19 +63,20 @@ meets this window.
 
 ## 3 Results
 
-All figures in the table below come from a clean run of `.ci/run` on
-commit 92bde87, which makes `signoff run signoff/khavo.toml` and `signoff run
-signoff/khavo_array.toml`. The datasheet, `doc/datasheet.md`, gives every
-row with its source, the timing, power and area, and the main curves. Every whole-DAC bench and the linearity bench
+All figures in the table below come from a clean run of `.ci/run` on commit
+ef4940a (a run on 92bde87 read the same figures), which makes `signoff run
+signoff/khavo.toml` and `signoff run signoff/khavo_array.toml`. The datasheet,
+`doc/datasheet.md`, gives every row with its source, the timing, power and
+area, and the main curves. Every whole-DAC bench and the linearity bench
 simulate the array's capacitance extraction, made by
 `layout/khavo_array_extract.tcl` with the fingers of each device merged and
 checked by signoff against the schematic. The bias, latches, termination and
-clock buffers are schematics with junction areas and estimated wire loads.
-The output resistance and unit current come from the schematic unit cell and
-bias. Signoff's own table labels the whole-DAC rows "schematic" because those
-other blocks are schematics. Each row names its bench, and a corner where the
-row is not set reads "not run". INL and DNL are the worst of 20 mismatch
-samples at each corner.
+clock buffers are schematics with junction areas and estimated wire loads. The
+output resistance and unit current come from the schematic unit cell and bias.
+Signoff's own table labels the whole-DAC rows "schematic" because those other
+blocks are schematics. Each row names its bench, and a corner where the row is
+not set reads "not run". INL and DNL are the worst of 20 mismatch samples at
+each corner.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -103,7 +104,8 @@ samples at each corner.
 | Decoder setup and hold slack (`decoder_flow`) | at least 0 ns | routed decoder | 0.092, 0.092 ns | not run | not run |
 | Decoder routing and antenna violations (`decoder_flow`) | 0 | routed decoder | 0 | not run | not run |
 
-The ideal held 6-bit tone reads 47.09 and 43.22 dBc, so the SFDR is still set
+The ideal held 6-bit tone reads 47.09 and 43.22 dBc (the model with its
+ideal defaults on the same tones), so the SFDR is still set
 by the quantizer with the array extracted. The crossing bench also prints the
 difference between a toggle after a long hold and one after a one-period
 hold, which no row bounds: 2.70, 3.82 and 2.06 ps at tt, ss_cold and ff_hot.
@@ -172,9 +174,9 @@ make test          # script tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`. On the 8 cores of
-this machine a clean run on commit 92bde87 took 16.5 minutes of wall time
-and 89 CPU minutes, and earlier runs with more work of other kinds on the
+this machine a clean run on commit ef4940a took 15.2 minutes of wall time
+and 87 CPU minutes, and earlier runs with more work of other kinds on the
 machine took up to 138 CPU minutes. On 2 cores it is estimated at about 45
 minutes (design note Bench CPU time). `make` runs its three transients side
-by side, one core each, and each takes about 6 minutes. `make
+by side, one core each, and each takes about 5 minutes. `make
 model-records JOBS=8` took 23 minutes on the 8 cores.

@@ -105,13 +105,14 @@ timing).
 
 ## 5 Specification
 
-Every row of the specification is listed in the table below with its limit
-and its figure at each corner. The figures come from a clean run of
-`.ci/run` on commit 92bde87, which makes `signoff run signoff/khavo.toml`
-and `signoff run signoff/khavo_array.toml`. The source column says what was
-simulated. "Extracted array" means the schematic bias, latches, termination
-and clock buffers around the capacitance extraction of the drawn array. A
-blank corner is one at which the specification does not set the row.
+Every row of the specification is listed in the table below with its limit and
+its figure at each corner. The figures come from a clean run of `.ci/run` on
+commit ef4940a (a run on 92bde87 read the same figures), which makes `signoff
+run signoff/khavo.toml` and `signoff run signoff/khavo_array.toml`. The source
+column says what was simulated. "Extracted array" means the schematic bias,
+latches, termination and clock buffers around the capacitance extraction of
+the drawn array. A blank corner is one at which the specification does not set
+the row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
@@ -155,7 +156,8 @@ corner. The project adds the rows in the table below, from the same run.
 The drawn array has no DRC error in the kit's KLayout deck or in Magic and
 matches its schematic in LVS (`signoff run signoff/khavo_array.toml`). Every
 row is met, and both configurations end with SIGNOFF PASS. The ideal held
-6-bit tone reads 47.09 and 43.22 dBc, so both SFDR rows are still set by the
+6-bit tone reads 47.09 and 43.22 dBc (the model with its ideal defaults on
+the same tones), so both SFDR rows are still set by the
 quantizer.
 
 ## 6 Model
@@ -263,8 +265,8 @@ diffusion, times width), times three for wells, guard rings and wiring.
 ## 10 Curves
 
 The curves below were drawn by `scripts/datasheet_plots.py`, which `make
-plots` runs, from the run folders of the CI run on 92bde87 named in section
-5 and from the model records of section 6.
+plots` runs, from the run folders of the CI run on 92bde87, whose figures
+equal those of section 5, and from the model records of section 6.
 
 ![Spectra at 5/128 and 61/128 fs, tt](plots/spectra.png)
 

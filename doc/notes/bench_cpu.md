@@ -42,11 +42,13 @@ ramp started at edge 24 as before, both at reltol 1e-4 with a 20 ps step.
 The figure is still far inside its 0.5 LSB row, and it will shrink with a
 faster bias.
 
-## 3 CPU time per run
+## 3 CPU time per run on the schematic
 
-The table below gives the CPU time of single runs on the schematic, at tt
-unless a corner is named, taken with `/usr/bin/time` around `signoff sim`,
-so the model loading is included. The new settings ran three runs of this
+The settings were chosen on the schematic array, before it was drawn. The
+figures of the tree as it runs now, with the array extracted, are in
+section 5. The table below gives the CPU time of single runs on the
+schematic, at tt unless a corner is named, taken with `/usr/bin/time`
+around `signoff sim`, so the model loading is included. The new settings ran three runs of this
 work at a time on the 8 cores, beside up to three ngspice runs of other work
 (load average 3 to 6). Under that load two runs of the same deck can differ
 by about a third (two `settle` runs at tt took 175 s and 238 s). The earlier
@@ -124,15 +126,17 @@ points stay.
 
 ## 5 Whole CI run
 
-Five clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
+Six clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
 around them, are given below. The first two simulated signoff's extraction
 of the array and had one unrelated ngspice run sharing the machine
-throughout. The last three simulated the merged extraction. The runs on
-26127a7 and 92bde87 added the model bench, the decoder's testbench, reset
-test and flow, and the weight slip and compare slip faults. Short Icarus or
-ngspice runs of other work shared the machine at times during the runs on
-ac17a70 and 26127a7, and two Icarus runs during the first minutes of the
-run on 92bde87, which also sorts the extraction's capacitors.
+throughout. The last four simulated the merged extraction. The runs from
+26127a7 on added the model bench, the decoder's testbench, reset test and
+flow, and the weight slip and compare slip faults, and the runs from 92bde87
+on sort the extraction's capacitors. Short Icarus or ngspice runs of other
+work shared the machine at times during the runs on ac17a70 and 26127a7,
+and two Icarus runs during the first minutes of the run on 92bde87. Nothing
+else ran beside the run on ef4940a, which read every figure exactly as the
+run on 92bde87 did.
 
 | Commit | Array netlist | Wall time | CPU time, user and system |
 |---|---|---|---|
@@ -141,31 +145,36 @@ run on 92bde87, which also sorts the extraction's capacitors.
 | ac17a70 | merged extraction | 22.3 min | 137.9 min (8,275 s) |
 | 26127a7 | merged extraction | 19.6 min | 114.1 min (6,847 s) |
 | 92bde87 | merged and sorted extraction | 16.5 min | 88.5 min (5,312 s) |
+| ef4940a | merged and sorted extraction | 15.2 min | 86.7 min (5,204 s) |
 
-The table below gives each bench's runs, timed from each run folder's first
-and last write, so model loading and the post script are included.
+The table below gives each bench's runs in the run on ef4940a, timed from
+each run folder's first and last write, so model loading and the post
+script are included. Every run is one ngspice, Icarus or flow process on
+one thread (the flow on two), so this time is close to its CPU time. The
+budget column is the estimate of section 10 of the architecture.
 
-| Bench | Runs | Each, ac17a70 | All, ac17a70 | Each, 92bde87 | All, 92bde87 |
-|---|---|---|---|---|---|
-| `ramp` | 3 corners | 9.0 to 9.8 min | 28.3 min | 6.2 to 6.7 min | 19.5 min |
-| `sfdr_lf` | 3 corners | 9.2 to 10.0 min | 28.8 min | 6.4 to 6.8 min | 19.8 min |
-| `sfdr_nyq` | 3 corners | 9.3 to 10.2 min | 29.0 min | 5.4 to 6.9 min | 18.8 min |
-| `settle` | ss_cold | 6.2 min | 6.2 min | 3.1 min | 3.1 min |
-| `crossing` | 3 corners | 3.9 to 4.1 min | 12.0 min | 2.8 to 3.0 min | 8.6 min |
-| `linearity` | 60 samples | 0.2 to 1.1 min | 29.3 min | 0.1 to 0.6 min | 15.5 min |
-| `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min | 1 s | 0.1 min |
-| `model` and the weight slip's `model` | 2 at tt | | | 1.8 and 1.7 min | 3.5 min |
-| `decoder_tb`, `decoder_reset` and the compare slip's `decoder_tb` | 3 | | | 0 to 8 s | 0.2 min |
-| `decoder_flow` | 1, two cores | | | 1.1 min wall, about 1.4 CPU min | 1.4 min |
-| array `crossing` | 3 corners | 2.4 to 2.7 min | 7.6 min | 1.2 to 1.9 min | 4.6 min |
+| Bench | Runs | Each | All | Budget |
+|---|---|---|---|---|
+| `ramp`, `sfdr_lf`, `sfdr_nyq` | 3 corners each | 4.5 to 5.6 min | 46.9 min | 9 runs of 5 min, 45 min |
+| `settle` | ss_cold | 2.8 min | 2.8 min | |
+| `crossing` | 3 corners | 3.1 to 3.3 min | 9.7 min | |
+| array `crossing` | 3 corners | 1.8 to 2.0 min | 5.7 min | |
+| `settle`, `crossing` and array `crossing` together | 7 | | 18.2 min | 7 runs of 3 min, 21 min |
+| `linearity` | 60 samples | 0.1 to 0.6 min | 16.0 min | 60 runs of 0.4 min, 24 min |
+| `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min | |
+| `model` and the weight slip's `model` | 2 at tt | 2.0 and 1.4 min | 3.4 min | |
+| `decoder_tb`, `decoder_reset` and the compare slip's `decoder_tb` | 3 | 0 to 5 s | 0.2 min | |
+| `decoder_flow` | 1, two cores | 1.2 min wall, about 1.4 CPU min | 1.4 min | |
+| DRC, LVS and extraction of the array, and the layout fault's LVS | 4 | 5 to 12 s | 0.5 min | |
+| The last five together | 16 | | 5.6 min | 14 runs of 1 to 3 min |
 
-The three runs of the merged extraction did nearly the same simulations,
-yet the same transients took up to twice as long in the first, so the load
-that other work puts on the machine moves the total by more than the new
-benches add. All three are inside the 150 CPU minutes budgeted, the last by
-61 minutes. A 2-core machine runs two simulations at a time, close to the
-lone figures of the last run, so the whole run should take about 90 CPU
-minutes there, which is about 45 minutes of wall time.
+The whole run took 86.7 CPU minutes against the 150 budgeted, and the long
+transients are the only group above their estimate, by 2 minutes. The runs
+before show that other work on the machine can add half as much again to
+the same simulations, which still leaves the budget. A 2-core machine runs
+two simulations at a time, close to the lone figures of this run, so the
+whole run should take about 90 CPU minutes there, which is about 45 minutes
+of wall time.
 
 ## 6 Open
 
