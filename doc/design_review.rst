@@ -261,6 +261,13 @@ The review of the first circuit raised the cases listed in the table below.
        drops the clock tree, buffers and logic.
      - The design note Bench CPU time, per bench. The whole CI on ef4940a
        took 87 CPU minutes.
+   * - C7
+     - Crossing and CLK-pin timing figures omitted their conditions
+       (toggles around code 32, nominal devices, a 50 ohm clock with 50 ps
+       edges, kit buffers without parasitics).
+     - Minor
+     - Both documents state them.
+     - README section 3; datasheet sections 4, 5 and 11.
 
 5 Review of the array layout plan
 =================================

@@ -70,13 +70,14 @@ signoff/khavo.toml` and `signoff run signoff/khavo_array.toml`. The datasheet,
 area, and the main curves. Every whole-DAC bench and the linearity bench
 simulate the array's capacitance extraction, made by
 `layout/khavo_array_extract.tcl` with the fingers of each device merged and
-checked by signoff against the schematic. The bias, latches, termination and
-clock buffers are schematics with junction areas and estimated wire loads. The
-output resistance and unit current come from the schematic unit cell and bias.
-Signoff's own table labels the whole-DAC rows "schematic" because those other
-blocks are schematics. Each row names its bench, and a corner where the row is
-not set reads "not run". INL and DNL are the worst of 20 mismatch samples at
-each corner.
+checked by signoff against the schematic. The bias, latches and termination
+are schematics with junction areas and estimated wire loads. The kit's clock
+and data buffers are simulated from the kit's netlists, which have no junction
+areas or layout parasitics. The output resistance and unit current come from
+the schematic unit cell and bias. Signoff's own table labels the whole-DAC
+rows "schematic" because those other blocks are schematics. Each row names its
+bench, and a corner where the row is not set reads "not run". INL and DNL are
+the worst of 20 mismatch samples at each corner.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -104,18 +105,24 @@ each corner.
 | Decoder setup and hold slack (`decoder_flow`) | at least 0 ns | routed decoder | 0.092, 0.092 ns | not run | not run |
 | Decoder routing and antenna violations (`decoder_flow`) | 0 | routed decoder | 0 | not run | not run |
 
+The crossing rows toggle each segment alone around mid-scale code 32, with the
+other segments held, on nominal devices without mismatch. Where the decoder
+toggles a segment at its own code, its crossing moves with the code, and the
+spread there meets the 10 ps row but fails the 5 ps stretch limit.
+
 The ideal held 6-bit tone reads 47.09 and 43.22 dBc (the model with its
 ideal defaults on the same tones), so the SFDR is still set
 by the quantizer with the array extracted. The crossing bench also prints the
 difference between a toggle after a long hold and one after a one-period
 hold, which no row bounds: 2.70, 3.82 and 2.06 ps at tt, ss_cold and ff_hot.
-The stretch rows are met (43.26 dBc at 61/128 fs at ss_cold, spread at most
-2.76 ps). The decoder's rows are judged once, shown under tt, because the
-flow times its own slow and fast Liberty corners (ss_100C_1v60 and
-ff_n40C_1v95, with a 5% derate) and Icarus has no corner. The slacks are
-the slow corner's, and the fast corner reads 0.352 and 0.243 ns.
-`signoff run signoff/khavo.toml` ends with SIGNOFF PASS. The logic's own
-power (0.36 mW at the fast corner, from the flow) is not in the power
+The SFDR stretch row is met (43.26 dBc at 61/128 fs at ss_cold). The spread
+stretch row is met for toggles around code 32 (at most 2.76 ps) and fails for
+toggles at each segment's own code. The decoder's rows are judged once, shown
+under tt, because the flow times its own slow and fast Liberty corners
+(ss_100C_1v60 and ff_n40C_1v95, with a 5% derate) and Icarus has no corner.
+The slacks are the slow corner's, and the fast corner reads 0.352 and
+0.243 ns. `signoff run signoff/khavo.toml` ends with SIGNOFF PASS. The logic's
+own power (0.36 mW at the fast corner, from the flow) is not in the power
 figure, because d_cosim does not simulate it.
 
 The array was also extracted with resistance, outside CI. At ss_cold its own

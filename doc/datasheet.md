@@ -86,7 +86,10 @@ D[5:0] must be stable from 0.3 ns before to 0.5 ns after the rising edge of
 CLK at the CLK pin. Launching D from the falling edge of CLK meets this
 window. A code captured at rising edge n reaches the output after edge
 n + 1, a latency of one clock period, and v(IOUTP) - v(IOUTN) rises with
-code. The timing figures are given in the table below.
+code. The timing figures are given in the table below. They are for CLK
+driven through 50 ohm with 50 ps edges and for the kit's buffers without
+layout parasitics. The buffers' drawn layouts and a slower CLK edge make
+every figure referred to the CLK pin later, settling included.
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -110,9 +113,9 @@ its figure at each corner. The figures come from a clean run of `.ci/run` on
 commit ef4940a (a run on 92bde87 read the same figures), which makes `signoff
 run signoff/khavo.toml` and `signoff run signoff/khavo_array.toml`. The source
 column says what was simulated. "Extracted array" means the schematic bias,
-latches, termination and clock buffers around the capacitance extraction of
-the drawn array. A blank corner is one at which the specification does not set
-the row.
+latches and termination and the kit's buffer netlists around the capacitance
+extraction of the drawn array. A blank corner is one at which the
+specification does not set the row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
@@ -153,12 +156,16 @@ corner. The project adds the rows in the table below, from the same run.
 | CLK edge to first output crossing (`no_early_step`) | at least 0 ps | 600 | 770 | 518 | extracted array, `crossing` |
 | First period after a full-scale step (`settle_first_period`) | at most 0.5 LSB | | 0.012 | | extracted array, `settle` |
 
+The crossing rows toggle each segment alone around mid-scale code 32, with
+the other segments held, on nominal devices without mismatch. Where the
+decoder toggles a segment at its own code, its crossing moves with the code,
+and the spread there meets the 10 ps row but fails the 5 ps stretch limit.
+
 The drawn array has no DRC error in the kit's KLayout deck or in Magic and
 matches its schematic in LVS (`signoff run signoff/khavo_array.toml`). Every
-row is met, and both configurations end with SIGNOFF PASS. The ideal held
-6-bit tone reads 47.09 and 43.22 dBc (the model with its ideal defaults on
-the same tones), so both SFDR rows are still set by the
-quantizer.
+binding row is met, and both configurations end with SIGNOFF PASS. The ideal
+held 6-bit tone reads 47.09 and 43.22 dBc (the model with its ideal defaults
+on the same tones), so both SFDR rows are still set by the quantizer.
 
 ## 6 Model
 
@@ -282,12 +289,13 @@ equal those of section 5, and from the model records of section 6.
 
 ## 11 Limits of this datasheet
 
-The bias, latches, termination, buffers and clock tree are simulated as
-schematics with estimated wire loads, and only the array is drawn. The array
-is extracted for capacitance only. A resistance extraction outside CI moved
-the crossing spread at ss_cold from 2.71 to 2.64 ps and full scale at tt
-from 157.95 to 156.20 mV (design note Resistance extraction of the array).
-The decoder's constraints take the insertion delay, buffer delay and master
-setup and hold from schematic runs with a lumped 120 fF data-net estimate.
-The tone, ramp and settling benches did not run at the crossed corners.
-Noise was not simulated.
+The bias, latches, termination and clock tree wiring are simulated as
+schematics with estimated wire loads, and only the array is drawn. The kit's
+clock and data buffers are simulated from the kit's netlists, without junction
+areas or layout parasitics. The array is extracted for capacitance only. A
+resistance extraction outside CI moved the crossing spread at ss_cold from
+2.71 to 2.64 ps and full scale at tt from 157.95 to 156.20 mV (design note
+Resistance extraction of the array). The decoder's constraints take the
+insertion delay, buffer delay and master setup and hold from schematic runs
+with a lumped 120 fF data-net estimate. The tone, ramp and settling benches
+did not run at the crossed corners. Noise was not simulated.
