@@ -108,7 +108,8 @@ the worst of 20 mismatch samples at each corner.
 The crossing rows toggle each segment alone around mid-scale code 32, with the
 other segments held, on nominal devices without mismatch. Where the decoder
 toggles a segment at its own code, its crossing moves with the code, and the
-spread there meets the 10 ps row but fails the 5 ps stretch limit.
+spread there meets the 10 ps row but fails the 5 ps stretch limit (design
+note Crossing at a segment's own code).
 
 The ideal held 6-bit tone reads 47.09 and 43.22 dBc (the model with its
 ideal defaults on the same tones), so the SFDR is still set
@@ -154,7 +155,7 @@ merge through an H-tree on met4 and met5. The design and its figures are in
 The project needs `signoff`, the sign-off tool installed on this machine, and
 only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off.
 Rows, blocks and faults that are not met or not built yet are listed with
-their reasons in `signoff/pending`, which CI prints and which is now empty. The two configurations
+their reasons in `signoff/pending`, which CI prints. The two configurations
 are listed in the table below. Their `.limits.toml` files are copies of the
 locked limits and are never edited.
 
@@ -180,10 +181,11 @@ make plots         # the datasheet's curves from the last whole signoff run
 make test          # script tests, then signoff run on every configuration
 ```
 
-`.ci/run` installs what is missing and runs `make test`. On the 8 cores of
-this machine a clean run on commit ef4940a took 15.2 minutes of wall time
-and 87 CPU minutes, and earlier runs with more work of other kinds on the
-machine took up to 138 CPU minutes. On 2 cores it is estimated at about 45
-minutes (design note Bench CPU time). `make` runs its three transients side
-by side, one core each, and each takes about 5 minutes. `make
-model-records JOBS=8` took 23 minutes on the 8 cores.
+`.ci/run` installs what is missing and runs `make test`. On 8 cores a clean
+run on commit ef4940a took 15.2 minutes of wall time and 87 CPU minutes. A
+clean run on 8648004, with the same netlists on a later and slower host of
+the same kind, took 34.0 minutes and 212 CPU minutes, past the 150 CPU
+minutes budgeted, so `ci_cpu_budget` is open in `signoff/pending` (design
+note Bench CPU time). `make` runs its three transients side by side, one
+core each, and each took about 5 minutes on the earlier host. `make
+model-records JOBS=8` took 23 minutes on the 8 cores of the earlier host.

@@ -159,7 +159,8 @@ corner. The project adds the rows in the table below, from the same run.
 The crossing rows toggle each segment alone around mid-scale code 32, with
 the other segments held, on nominal devices without mismatch. Where the
 decoder toggles a segment at its own code, its crossing moves with the code,
-and the spread there meets the 10 ps row but fails the 5 ps stretch limit.
+and the spread there meets the 10 ps row but fails the 5 ps stretch limit
+(design note Crossing at a segment's own code).
 
 The drawn array has no DRC error in the kit's KLayout deck or in Magic and
 matches its schematic in LVS (`signoff run signoff/khavo_array.toml`). Every

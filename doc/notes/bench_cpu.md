@@ -126,17 +126,20 @@ points stay.
 
 ## 5 Whole CI run
 
-Six clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
-around them, are given below. The first two simulated signoff's extraction
-of the array and had one unrelated ngspice run sharing the machine
-throughout. The last four simulated the merged extraction. The runs from
-26127a7 on added the model bench, the decoder's testbench, reset test and
-flow, and the weight slip and compare slip faults, and the runs from 92bde87
-on sort the extraction's capacitors. Short Icarus or ngspice runs of other
-work shared the machine at times during the runs on ac17a70 and 26127a7,
-and two Icarus runs during the first minutes of the run on 92bde87. Nothing
-else ran beside the run on ef4940a, which read every figure exactly as the
-run on 92bde87 did.
+Seven clean runs of `.ci/run`, with an empty HOME and `/usr/bin/time -v`
+(the shell's `time` on 8648004) around them, are given below. The first two
+simulated signoff's extraction of the array and had one unrelated ngspice
+run sharing the machine throughout. The later ones simulated the merged
+extraction. The runs from 26127a7 on added the model bench, the decoder's
+testbench, reset test and flow, and the weight slip and compare slip faults,
+and the runs from 92bde87 on sort the extraction's capacitors. Short Icarus
+or ngspice runs of other work shared the machine at times during the runs on
+ac17a70 and 26127a7, and two Icarus runs during the first minutes of the run
+on 92bde87. Nothing else ran beside the runs on ef4940a and 8648004. The run
+on ef4940a read every figure exactly as the run on 92bde87 did. 8648004
+changed documents only, so it simulated the same netlists, and its worst
+figures equal those of ef4940a to the digits of the datasheet. Its run came
+on a later, slower host of the same kind.
 
 | Commit | Array netlist | Wall time | CPU time, user and system |
 |---|---|---|---|
@@ -146,35 +149,46 @@ run on 92bde87 did.
 | 26127a7 | merged extraction | 19.6 min | 114.1 min (6,847 s) |
 | 92bde87 | merged and sorted extraction | 16.5 min | 88.5 min (5,312 s) |
 | ef4940a | merged and sorted extraction | 15.2 min | 86.7 min (5,204 s) |
+| 8648004 | merged and sorted extraction | 34.0 min | 211.6 min (12,697 s) |
 
-The table below gives each bench's runs in the run on ef4940a, timed from
-each run folder's first and last write, so model loading and the post
-script are included. Every run is one ngspice, Icarus or flow process on
-one thread (the flow on two), so this time is close to its CPU time. The
-budget column is the estimate of section 10 of the architecture.
+The table below gives each bench's runs in the runs on ef4940a and
+8648004, timed from each run folder's first and last write, so model loading
+and the post script are included. Every run is one ngspice, Icarus or flow
+process on one thread (the flow on two), so this time is close to its CPU
+time. The budget column is the estimate of section 10 of the architecture.
 
-| Bench | Runs | Each | All | Budget |
-|---|---|---|---|---|
-| `ramp`, `sfdr_lf`, `sfdr_nyq` | 3 corners each | 4.5 to 5.6 min | 46.9 min | 9 runs of 5 min, 45 min |
-| `settle` | ss_cold | 2.8 min | 2.8 min | |
-| `crossing` | 3 corners | 3.1 to 3.3 min | 9.7 min | |
-| array `crossing` | 3 corners | 1.8 to 2.0 min | 5.7 min | |
-| `settle`, `crossing` and array `crossing` together | 7 | | 18.2 min | 7 runs of 3 min, 21 min |
-| `linearity` | 60 samples | 0.1 to 0.6 min | 16.0 min | 60 runs of 0.4 min, 24 min |
-| `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min | |
-| `model` and the weight slip's `model` | 2 at tt | 2.0 and 1.4 min | 3.4 min | |
-| `decoder_tb`, `decoder_reset` and the compare slip's `decoder_tb` | 3 | 0 to 5 s | 0.2 min | |
-| `decoder_flow` | 1, two cores | 1.2 min wall, about 1.4 CPU min | 1.4 min | |
-| DRC, LVS and extraction of the array, and the layout fault's LVS | 4 | 5 to 12 s | 0.5 min | |
-| The last five together | 16 | | 5.6 min | 14 runs of 1 to 3 min |
+| Bench | Runs | Each, ef4940a | All, ef4940a | Each, 8648004 | All, 8648004 | Budget |
+|---|---|---|---|---|---|---|
+| `ramp`, `sfdr_lf`, `sfdr_nyq` | 3 corners each | 4.5 to 5.6 min | 46.9 min | 12.8 to 14.0 min | 119.7 min | 9 runs of 5 min, 45 min |
+| `settle` | ss_cold | 2.8 min | 2.8 min | 8.8 min | 8.8 min | |
+| `crossing` | 3 corners | 3.1 to 3.3 min | 9.7 min | 5.5 to 5.7 min | 16.7 min | |
+| array `crossing` | 3 corners | 1.8 to 2.0 min | 5.7 min | 2.8 to 2.9 min | 8.6 min | |
+| `settle`, `crossing` and array `crossing` together | 7 | | 18.2 min | | 34.1 min | 7 runs of 3 min, 21 min |
+| `linearity` | 60 samples | 0.1 to 0.6 min | 16.0 min | 0.3 to 2.0 min | 49.9 min | 60 runs of 0.4 min, 24 min |
+| `rout` and the unit fault's `rout` | 6 | 1 s | 0.1 min | 1 s | 0.1 min | |
+| `model` and the weight slip's `model` | 2 at tt | 2.0 and 1.4 min | 3.4 min | 3.3 and 2.8 min | 6.0 min | |
+| `decoder_tb`, `decoder_reset` and the compare slip's `decoder_tb` | 3 | 0 to 5 s | 0.2 min | 0 to 11 s | 0.3 min | |
+| `decoder_flow` | 1, two cores | 1.2 min wall, about 1.4 CPU min | 1.4 min | 2.0 min wall | 2.0 min | |
+| DRC, LVS and extraction of the array, and the layout fault's LVS | 4 | 5 to 12 s | 0.5 min | 5 to 13 s | 0.5 min | |
+| The last five together | 16 | | 5.6 min | | 8.9 min | 14 runs of 1 to 3 min |
 
-The whole run took 86.7 CPU minutes against the 150 budgeted, and the long
-transients are the only group above their estimate, by 2 minutes. The runs
-before show that other work on the machine can add half as much again to
-the same simulations, which still leaves the budget. A 2-core machine runs
-two simulations at a time, close to the lone figures of this run, so the
-whole run should take about 90 CPU minutes there, which is about 45 minutes
-of wall time.
+The run on ef4940a took 86.7 CPU minutes against the 150 budgeted, and the
+long transients were the only group above their estimate, by 2 minutes.
+
+The run on 8648004 took 211.6 CPU minutes and 34.0 minutes of wall time,
+past the 150 CPU minutes of the single DAC's configurations and the
+30-minute aim for the single DAC on 8 cores, though inside the 40 minutes of
+the whole CI. Every group ran 1.4 to 3.1 times longer than on ef4940a, and
+the output figures were the same. On the same host with nothing else running,
+a lone `sfdr_nyq` at tt (`signoff sim signoff/khavo.toml sfdr_nyq --corner
+tt`, extracted array) took 486 s of CPU against 359 s on the earlier host
+(section 4). The host is therefore about 1.35 times slower on one run, and
+about 1.6 times slower again with eight runs sharing its 8 MiB of L3 cache.
+A 2-core machine of this kind, two runs at a time, should run close to the
+lone figure, about 1.35 times the earlier estimate of 90 CPU minutes, so
+about 120 CPU minutes and an hour of wall time, but that is an estimate and
+was not run. The row `ci_cpu_budget` in
+`signoff/pending` stays open until the run fits on this host.
 
 ## 6 Open
 
