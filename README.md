@@ -116,9 +116,9 @@ ideal defaults on the same tones), so the SFDR is still set
 by the quantizer with the array extracted. The crossing bench also prints the
 difference between a toggle after a long hold and one after a one-period
 hold, which no row bounds: 2.70, 3.82 and 2.06 ps at tt, ss_cold and ff_hot.
-The SFDR stretch row is met (43.26 dBc at 61/128 fs at ss_cold). The spread
-stretch row is met for toggles around code 32 (at most 2.76 ps) and fails for
-toggles at each segment's own code. The decoder's rows are judged once, shown
+The SFDR stretch row is met (43.26 dBc at 61/128 fs at ss_cold, extracted
+array), and the spread stretch row only for the toggles around code 32 above
+(at most 2.76 ps, extracted array). The decoder's rows are judged once, shown
 under tt, because the flow times its own slow and fast Liberty corners
 (ss_100C_1v60 and ff_n40C_1v95, with a 5% derate) and Icarus has no corner.
 The slacks are the slow corner's, and the fast corner reads 0.352 and
